@@ -1,0 +1,33 @@
+reset loop of the amplifying pixel on its column
+vdda vdda 0 {vdd}
+xload col vdda 0 column_load
+xpixel pd sn col fb rst 0 sel 0 pixel
+xcin col cin cap_cmim w=14.1u l=14.1u
+xcpre cin 0 cparasitic c=50f
+rcin cin 0 1g
+vpd pd 0 0.9
+
+* loop broken between the column and the reset switch's drain: fb takes
+* the column's DC level through a filter far below the band, plus the test
+* signal
+rdc col coldc 1t
+cdc coldc 0 1
+ebreak fb inject coldc 0 1
+vinject inject 0 dc 0 ac 1
+
+vrst rst 0 {vdd}
+vsel sel 0 {vdd}
+
+.control
+save v(col) v(fb)
+ac dec 40 10 10g
+let loop = -v(col) / v(fb)
+let magnitude = abs(loop)
+let phase = 180 / pi * cph(loop)
+meas ac unity_gain_hz when magnitude=1 fall=1
+meas ac dc_loop_gain find magnitude at=10
+meas ac phase_at_unity find phase when magnitude=1 fall=1
+let phase_margin_deg = 180 + phase_at_unity
+print phase_margin_deg unity_gain_hz dc_loop_gain
+.endc
+.end
