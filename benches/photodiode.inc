@@ -1,10 +1,13 @@
-* bench photodiode: a pinned diode of 2 fF that follows the sense node's DC
-* level, firmly until settle and through 1 TOhm after it, so it keeps the
-* charge that TX spills back between reads. A sink draws exactly
-* electrons*q out of the sense node through TX between start and start+width.
-.subckt photodiode PD SN electrons=0 start=1u width=400n settle=1u
+* bench photodiode: PD follows the sense node's DC level, firmly until settle
+* and through 1 TOhm after it, so it keeps the charge that TX spills back at
+* turn-off and returns it at the next transfer, as a pinned diode does. The
+* dark offset reaches its steady state after two reads.
+.subckt photodiode PD SN settle=1u
 etrack track 0 SN 0 1
 bhold track PD i=(v(track) - v(PD)) * (time < settle ? 1e-6 : 1e-12)
-cdiode PD 0 2f
+.ends
+
+* a packet: a sink draws exactly electrons*q out of the sense node through TX
+.subckt packet PD electrons=0 start=1u width=400n
 isink PD 0 pulse(0 {electrons*1.602177e-19/width} {start} 1n 1n {width-1n} 1)
 .ends

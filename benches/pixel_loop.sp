@@ -2,9 +2,11 @@ reset loop of the amplifying pixel on its column
 vdda vdda 0 {vdd}
 xload col vdda 0 column_load
 xpixel pd sn col fb rst 0 sel 0 pixel
-xcin col cin cap_cmim w=14.1u l=14.1u
-xcpre cin 0 cparasitic c=50f
-rcin cin 0 1g
+* comparator in auto-zero as the column's next stage
+xbias vbn vbp vdda 0 bias
+xcore col 0 0 ramp sel 0 0 sel outp outn vbn vbp vdda 0 comparator_core
+xgain outp outn comp vbn vbp vdda 0 comparator_gain
+vramp ramp 0 1.2
 vpd pd 0 0.9
 
 * loop broken between the column and the reset switch's drain: fb takes
