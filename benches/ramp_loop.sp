@@ -1,0 +1,59 @@
+loop gain of the ramp's reference loop
+* ramp_core and ramp_sc_resistor come with the ramp's netlist
+.include $ROOT/spice/ramp.sp
+
+vdda vdda 0 {vdd}
+xbias vbn vbp vdda 0 bias
+xcore ramp rst start trim0 trim0 trim0 trim0 trim0 trim5 vbn vbp vdda 0 sum sense ramp_core
+
+* ramp held at v_start, trim code 32
+vhigh highsrc 0 {vdd}
+rrst highsrc rst 1k
+rstart highsrc start 1k
+rtrim5 highsrc trim5 1k
+vlow lowsrc 0 0
+rtrim0 lowsrc trim0 1k
+
+* comparator input capacitor and preamp input in hold, standing in for comparator_core until it is done
+xcin ramp cin cap_cmim w=14.1u l=14.1u
+xcpre cin 0 cap_cmim w=5.7u l=5.7u
+rcin cin 0 1g
+
+* The switched-capacitor resistor is represented by its mean conductance 2*C_S*f_S, because each of its two
+* halves takes C_S*V(sum) from the summing node once per clk/8 period. This holds well below the clock, and the
+* crossover lies below 1/30 of 12.5 MHz. The resistor is set from C_S at the corner, measured below. The sampling
+* delay, at most one half period (40 ns), is not in the AC model, so its phase at the crossover is subtracted.
+rsc sum 0 1meg
+xcsample csample 0 cap_cmim w=5.1u l=5.1u
+vcsample csample 0 dc 0 ac 1
+
+* loop broken at the amplifier's input, dc closed through the inductor
+lbreak sum sense 1g
+cinject sense inject 1
+vinject inject 0 dc 0 ac 1
+
+.control
+ac lin 1 1meg 1meg
+let cs = abs(i(vcsample)) / (2 * pi * 1e6)
+let rsc_ohm = 1 / (2 * cs * 12.5e6)
+set rsc_value = $&rsc_ohm
+alter rsc = $rsc_value
+op
+let sum_v = v(sum)
+let vg_v = v(xcore.vg)
+print sum_v vg_v
+ac dec 40 10 100meg
+let gain = -v(sum) / v(sense)
+let gain_db = db(gain)
+let phase_deg = 180 / pi * cph(gain)
+meas ac crossover when gain_db=0 fall=1
+meas ac phase_at_crossover find phase_deg at=crossover
+meas ac dc_gain_db find gain_db at=10
+let sampling_deg = 360 * crossover * 40e-9
+let phase_margin_deg = 180 + phase_at_crossover - sampling_deg
+let crossover_khz = crossover / 1e3
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "rsc_ohm = $rsc_value"
+print crossover_khz dc_gain_db sampling_deg
+.endc
+.end

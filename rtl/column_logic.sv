@@ -1,0 +1,37 @@
+`timescale 1ns/1ps
+
+// d_cosim numbers the bits of a vector port from its left end, so both
+// vectors are declared ascending and element k is the bridge's pin k.
+module column_logic (
+  input  logic [0:12] inputs,
+  output logic [0:30] outputs
+);
+
+  sequencer logic_core (
+    .CLK        (inputs[0]),
+    .RST_N      (inputs[1]),
+    .DIV_RST_N  (inputs[2]),
+    .READ       (inputs[3]),
+    .STEP       (inputs[4]),
+    .TRIM_WR    (inputs[5]),
+    .TRIM_IN    (inputs[6:11]),
+    .COMP_LV    (inputs[12]),
+    .RST        (outputs[0]),
+    .TX         (outputs[1]),
+    .SEL        (outputs[2]),
+    .AZ         (outputs[3]),
+    .SEL_COL    (outputs[4]),
+    .SEL_LO     (outputs[5]),
+    .SEL_HI     (outputs[6]),
+    .RAMP_RST   (outputs[7]),
+    .RAMP_START (outputs[8]),
+    .PH1        (outputs[9]),
+    .PH2        (outputs[10]),
+    .TRIM       (outputs[11:16]),
+    .CODE       (outputs[17:27]),
+    .CODE_VALID (outputs[28]),
+    .CAL_DONE   (outputs[29]),
+    .CAL_FAIL   (outputs[30])
+  );
+
+endmodule

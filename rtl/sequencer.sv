@@ -1,0 +1,264 @@
+`timescale 1ns/1ps
+
+module sequencer (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        DIV_RST_N,
+  input  logic        READ,
+  input  logic        STEP,
+  input  logic        TRIM_WR,
+  input  logic [5:0]  TRIM_IN,
+  input  logic        COMP_LV,
+  output logic        RST,
+  output logic        TX,
+  output logic        SEL,
+  output logic        AZ,
+  output logic        SEL_COL,
+  output logic        SEL_LO,
+  output logic        SEL_HI,
+  output logic        RAMP_RST,
+  output logic        RAMP_START,
+  output logic        PH1,
+  output logic        PH2,
+  output logic [5:0]  TRIM,
+  output logic [10:0] CODE,
+  output logic        CODE_VALID,
+  output logic        CAL_DONE,
+  output logic        CAL_FAIL
+);
+
+  localparam int RESET_CLOCKS      = 50;
+  localparam int SETTLE_CLOCKS     = 300;
+  localparam int PEDESTAL_CLOCKS   = 8;
+  localparam int RESET_CONV_CLOCKS = 128;
+  localparam int TRANSFER_CLOCKS   = 58;
+  localparam int SIGNAL_CONV_CLOCKS = 704;
+  localparam int END_CLOCKS        = 20;
+  localparam int AUTOZERO_CLOCKS   = 30;
+  localparam int TRIAL_RESET_CLOCKS = 16;
+  localparam int FIRST_TRIP_LIMIT  = 64;
+  localparam int STEP_COUNT_LIMIT  = 128;
+  localparam int STEP_COUNT_TARGET = 127;
+
+  // A first trip earlier than this is refused, because the pedestal puts it
+  // near count 24 even at the fastest trimmed slope, so an earlier one means
+  // the ramp started at or above CAL_LO.
+  localparam int FIRST_TRIP_EARLIEST = 8;
+
+  typedef enum logic [3:0] {
+    IDLE,
+    START,
+    READ_RESET,
+    READ_SETTLE,
+    PEDESTAL,
+    RESET_CONV,
+    TRANSFER,
+    SIGNAL_SETTLE,
+    SIGNAL_CONV,
+    READ_END,
+    AUTOZERO,
+    TRIAL_RESET,
+    TRIAL_LOW,
+    TRIAL_HIGH,
+    CAL_END
+  } state_t;
+
+  state_t      state, state_next;
+  logic [9:0]  phase;
+  logic        step_read;
+  logic        reset_meta, reset_n;
+  logic        divider_meta, divider_reset_n;
+  logic [2:0]  divider;
+  logic        comp_meta, comp_sync;
+  logic        armed, done;
+  logic        sensing, trip;
+  logic        last_trial;
+  logic [5:0]  trial_bit;
+  logic        search_clk, phase_clk;
+  logic        count_clear, count_down, count_up;
+
+  // reset synchronisers
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) {reset_n, reset_meta} <= 2'b00;
+    else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+  always_ff @(posedge CLK or negedge DIV_RST_N)
+    if (!DIV_RST_N) {divider_reset_n, divider_meta} <= 2'b00;
+    else            {divider_reset_n, divider_meta} <= {divider_meta, 1'b1};
+
+  // two-phase ramp clock
+  always_ff @(posedge CLK or negedge divider_reset_n)
+    if (!divider_reset_n) begin
+      divider <= '0;
+      PH1 <= 1'b0;
+      PH2 <= 1'b0;
+    end else begin
+      divider <= divider + 3'd1;
+      PH1 <= (divider + 3'd1) <= 3'd2;
+      PH2 <= (divider + 3'd1) >= 3'd4 && (divider + 3'd1) <= 3'd6;
+    end
+
+  // comparator synchroniser
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) {comp_sync, comp_meta} <= 2'b00;
+    else          {comp_sync, comp_meta} <= {comp_meta, COMP_LV};
+
+  // trip detection
+  assign sensing = state == RESET_CONV || state == SIGNAL_CONV ||
+                   state == TRIAL_LOW  || state == TRIAL_HIGH;
+  assign trip = sensing && armed && comp_sync && !done;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      armed <= 1'b0;
+      done  <= 1'b0;
+    end else if (state_next != state) begin
+      armed <= 1'b0;
+      done  <= 1'b0;
+    end else begin
+      armed <= sensing && (armed || !comp_sync);
+      done  <= done || trip;
+    end
+
+  assign last_trial = trial_bit[0];
+
+  // next state
+  always_comb begin
+    state_next = state;
+    case (state)
+      START:
+        if (TRIM_WR) state_next = IDLE;
+        else         state_next = AUTOZERO;
+      IDLE:
+        if (READ && CAL_DONE) state_next = READ_RESET;
+      READ_RESET:
+        if (phase == RESET_CLOCKS - 1) state_next = READ_SETTLE;
+      READ_SETTLE:
+        if (phase == SETTLE_CLOCKS - 1) state_next = PEDESTAL;
+      PEDESTAL:
+        if (phase == PEDESTAL_CLOCKS - 1) state_next = RESET_CONV;
+      RESET_CONV:
+        if (phase == RESET_CONV_CLOCKS - 1) state_next = TRANSFER;
+      TRANSFER:
+        if (phase == TRANSFER_CLOCKS - 1) state_next = SIGNAL_SETTLE;
+      SIGNAL_SETTLE:
+        if (phase == SETTLE_CLOCKS - 1) state_next = SIGNAL_CONV;
+      SIGNAL_CONV:
+        if (phase == SIGNAL_CONV_CLOCKS - 1) state_next = READ_END;
+      READ_END:
+        if (phase == END_CLOCKS - 1) state_next = IDLE;
+      AUTOZERO:
+        if (phase == AUTOZERO_CLOCKS - 1) state_next = TRIAL_RESET;
+      TRIAL_RESET:
+        if (phase == TRIAL_RESET_CLOCKS - 1) state_next = TRIAL_LOW;
+      TRIAL_LOW:
+        if (trip && phase < FIRST_TRIP_EARLIEST - 1)
+          state_next = CAL_END;
+        else if (trip)
+          state_next = TRIAL_HIGH;
+        else if (phase == FIRST_TRIP_LIMIT - 1)
+          state_next = CAL_END;
+      TRIAL_HIGH:
+        if ((trip || phase == STEP_COUNT_LIMIT - 1) && last_trial)
+          state_next = CAL_END;
+        else if (trip || phase == STEP_COUNT_LIMIT - 1)
+          state_next = TRIAL_RESET;
+      CAL_END:
+        if (phase == END_CLOCKS - 1) state_next = IDLE;
+      default:
+        state_next = IDLE;
+    endcase
+  end
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) state <= START;
+    else          state <= state_next;
+
+  // phase counter, stopped while idle
+  clock_gate phase_gate (.CLK(CLK), .ENABLE(state != IDLE), .GATED_CLK(phase_clk));
+
+  always_ff @(posedge phase_clk or negedge reset_n)
+    if (!reset_n)                 phase <= '0;
+    else if (state_next != state) phase <= '0;
+    else                          phase <= phase + 10'd1;
+
+  // trim search registers, stopped during reads
+  clock_gate search_gate (
+    .CLK(CLK),
+    .ENABLE(state == START || state == AUTOZERO || state == TRIAL_RESET ||
+            state == TRIAL_LOW || state == TRIAL_HIGH || (state == IDLE && TRIM_WR)),
+    .GATED_CLK(search_clk)
+  );
+
+  always_ff @(posedge search_clk or negedge reset_n)
+    if (!reset_n) begin
+      TRIM      <= '0;
+      trial_bit <= '0;
+    end else if ((state == START || state == IDLE) && TRIM_WR) begin
+      TRIM      <= TRIM_IN;
+    end else if (state == AUTOZERO && state_next == TRIAL_RESET) begin
+      TRIM      <= 6'b100000;
+      trial_bit <= 6'b100000;
+    end else if (state == TRIAL_HIGH && state_next != TRIAL_HIGH) begin
+      // a trip before the target count means the slope is too high
+      TRIM      <= (trip && phase < STEP_COUNT_TARGET - 1 ? TRIM & ~trial_bit : TRIM)
+                   | (trial_bit >> 1);
+      trial_bit <= trial_bit >> 1;
+    end
+
+  // read mode
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n)                                   step_read <= 1'b0;
+    else if (state == IDLE && state_next != IDLE)   step_read <= STEP;
+
+  // cds counter
+  assign count_clear = state == READ_SETTLE && phase == 0;
+  assign count_down  = state == RESET_CONV  && !done && !trip;
+  assign count_up    = state == SIGNAL_CONV && !done && !trip;
+
+  cds_counter counter (
+    .CLK(CLK),
+    .RST_N(reset_n),
+    .CLEAR(count_clear),
+    .COUNT_DOWN(count_down),
+    .COUNT_UP(count_up),
+    .COUNT(CODE)
+  );
+
+  // controls, registered from the next state
+  logic step_next, pixel_next;
+  assign step_next  = state == IDLE ? STEP : step_read;
+  assign pixel_next = !step_next;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0000_10;
+      CODE_VALID <= 1'b0;
+      CAL_DONE   <= 1'b0;
+      CAL_FAIL   <= 1'b0;
+    end else begin
+      case (state_next)
+        READ_RESET:    {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, pixel_next, 1'b0, 1'b1, pixel_next, step_next, 1'b0, 1'b1, 1'b0};
+        READ_SETTLE:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b1, pixel_next, step_next, 1'b0, 1'b1, 1'b0};
+        PEDESTAL:      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, step_next, 1'b0, 1'b1, 1'b1};
+        RESET_CONV:    {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, step_next, 1'b0, 1'b0, 1'b1};
+        TRANSFER:      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, pixel_next, 1'b0, pixel_next, 1'b0, step_next, 1'b1, 1'b1};
+        SIGNAL_SETTLE: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, 1'b0, step_next, 1'b1, 1'b1};
+        SIGNAL_CONV:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, 1'b0, step_next, 1'b0, 1'b1};
+        AUTOZERO:      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_1010_10;
+        TRIAL_RESET:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0010_11;
+        TRIAL_LOW:     {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0010_01;
+        TRIAL_HIGH:    {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0001_01;
+        default:       {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0000_10;
+      endcase
+
+      if (state_next == READ_RESET)                       CODE_VALID <= 1'b0;
+      else if (state_next == READ_END)                    CODE_VALID <= 1'b1;
+
+      if (state == START && TRIM_WR)                      CAL_DONE <= 1'b1;
+      else if (state == CAL_END && state_next == IDLE)    CAL_DONE <= 1'b1;
+
+      if (state == TRIAL_LOW && state_next == CAL_END)    CAL_FAIL <= 1'b1;
+    end
+
+endmodule

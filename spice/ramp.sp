@@ -1,0 +1,132 @@
+.subckt ramp RAMP RAMP_RST RAMP_START PH1 PH2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBN VBP VDDA VSSA
+xcore RAMP RAMP_RST RAMP_START TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBN VBP VDDA VSSA sum sum ramp_core
+xsc sum PH1 PH2 VSSA ramp_sc_resistor
+.ends ramp
+
+.subckt ramp_sc_resistor SUM PH1 PH2 VSSA
+* two 40 fF halves in antiphase, 2*k*VDDA*C_S*f_S is about 1.3 uA at 12.5 MHz
+xcsa platea VSSA cap_cmim w=5.1u l=5.1u
+xcsb plateb VSSA cap_cmim w=5.1u l=5.1u
+* minimum switches, to keep their channel charge small against C_S*V
+xsuma SUM PH1 platea VSSA sg13_hv_nmos w=0.5u l=0.45u
+xgnda platea PH2 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xsumb SUM PH2 plateb VSSA sg13_hv_nmos w=0.5u l=0.45u
+xgndb plateb PH1 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xwplatea platea VSSA cparasitic c=2f
+xwplateb plateb VSSA cparasitic c=2f
+.ends ramp_sc_resistor
+
+.subckt ramp_core RAMP RAMP_RST RAMP_START TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBN VBP VDDA VSSA SUM SENSE
+* supply divider, 1 MOhm in all, k = 0.4 at vref, reset taps 6 mV apart
+xr1 VDDA vref VSSA rppd w=0.5u l=1150u
+xr2 vref tap_az VSSA rppd w=0.5u l=505u
+xr3 tap_az tap_start VSSA rppd w=0.5u l=3.5u
+xr4 tap_start VSSA VSSA rppd w=0.5u l=258u
+* filters against clock feedthrough and reset kicks
+xcref vref VSSA cap_cmim w=18u l=18u
+xcaz tap_az VSSA cap_cmim w=26u l=26u
+xcstart tap_start VSSA cap_cmim w=26u l=26u
+
+* loop amplifier
+* the split tails and the rhigh between the sources set G_m near 5 uS
+xtaila srca VBN VSSA VSSA sg13_hv_nmos w=2u l=4u
+xtailb srcb VBN VSSA VSSA sg13_hv_nmos w=2u l=4u
+xrdeg srca srcb VSSA rhigh w=0.5u l=121u
+xina loada SENSE srca VSSA sg13_hv_nmos w=4u l=2u
+xinb vg vref srcb VSSA sg13_hv_nmos w=4u l=2u
+xloada loada loada VDDA VDDA sg13_hv_pmos w=4u l=4u
+xloadb vg loada VDDA VDDA sg13_hv_pmos w=4u l=4u
+* miller capacitor to the summing node, its series resistor moves the zero into the left half plane
+xcc vg miller cap_cmim w=36u l=36u
+xrz miller SUM VSSA rhigh w=0.5u l=74u
+xwvg vg VSSA cparasitic c=10f
+
+* reference branch into the switched capacitor
+* 16u/4u and 11.8u/4u share the gate line and see the same clock ripple, so their mean currents keep the width ratio
+xref srcref vg VDDA VDDA sg13_hv_pmos w=16u l=4u
+xrefc SUM vc srcref VDDA sg13_hv_pmos w=16u l=1u
+* 2 pF, so the summing node recovers from a start-up overshoot within 2 us
+xcf SUM VSSA cap_cmim w=36.3u l=36.3u
+xwsum SUM VSSA cparasitic c=10f
+
+* copy of 0.74 of the reference for the cell bank
+xcopy srccopy vg VDDA VDDA sg13_hv_pmos w=11.8u l=4u
+xcopyc ncopy vc srccopy VDDA sg13_hv_pmos w=11.8u l=1u
+xndiode ncopy ncopy VSSA VSSA sg13_hv_nmos w=8u l=8u
+xnout bank ncopy VSSA VSSA sg13_hv_nmos w=8u l=8u
+
+* cascode gate, about 1.3 V below VDDA, leaving 0.4 V across the cells
+xcbias vc vc VDDA VDDA sg13_hv_pmos w=1u l=6u
+xcbiasn vc VBN VSSA VSSA sg13_hv_nmos w=2u l=4u
+xwvc vc VSSA cparasitic c=5f
+
+* bank master, 64 units at about 16 nA each
+xmaster srcmaster bank VDDA VDDA sg13_hv_pmos w=64u l=8u ng=64
+xmasterc bank vc srcmaster VDDA sg13_hv_pmos w=16u l=4u
+xwbank bank VDDA cparasitic c=20f
+
+* cell bank of 1u/8u units, 8 um2 a unit for matching, one finger a unit so that narrow-width effects cancel
+xfixed split bank VDDA VDDA sg13_hv_pmos w=68u l=8u ng=68
+xcell0 drain0 bank VDDA VDDA sg13_hv_pmos w=1u l=8u ng=1
+xcell1 drain1 bank VDDA VDDA sg13_hv_pmos w=2u l=8u ng=2
+xcell2 drain2 bank VDDA VDDA sg13_hv_pmos w=4u l=8u ng=4
+xcell3 drain3 bank VDDA VDDA sg13_hv_pmos w=8u l=8u ng=8
+xcell4 drain4 bank VDDA VDDA sg13_hv_pmos w=16u l=8u ng=16
+xcell5 drain5 bank VDDA VDDA sg13_hv_pmos w=32u l=8u ng=32
+
+* steering to the splitter or the dump cascode, a local inverter for each bit
+xinv0p trimb0 TRIM0 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xinv0n trimb0 TRIM0 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xon0 drain0 trimb0 split VDDA sg13_hv_pmos w=1u l=0.5u
+xoff0 drain0 TRIM0 parked VDDA sg13_hv_pmos w=1u l=0.5u
+xinv1p trimb1 TRIM1 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xinv1n trimb1 TRIM1 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xon1 drain1 trimb1 split VDDA sg13_hv_pmos w=1u l=0.5u
+xoff1 drain1 TRIM1 parked VDDA sg13_hv_pmos w=1u l=0.5u
+xinv2p trimb2 TRIM2 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xinv2n trimb2 TRIM2 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xon2 drain2 trimb2 split VDDA sg13_hv_pmos w=1u l=0.5u
+xoff2 drain2 TRIM2 parked VDDA sg13_hv_pmos w=1u l=0.5u
+xinv3p trimb3 TRIM3 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xinv3n trimb3 TRIM3 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xon3 drain3 trimb3 split VDDA sg13_hv_pmos w=1u l=0.5u
+xoff3 drain3 TRIM3 parked VDDA sg13_hv_pmos w=1u l=0.5u
+xinv4p trimb4 TRIM4 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xinv4n trimb4 TRIM4 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xon4 drain4 trimb4 split VDDA sg13_hv_pmos w=1u l=0.5u
+xoff4 drain4 TRIM4 parked VDDA sg13_hv_pmos w=1u l=0.5u
+xinv5p trimb5 TRIM5 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xinv5n trimb5 TRIM5 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xon5 drain5 trimb5 split VDDA sg13_hv_pmos w=1u l=0.5u
+xoff5 drain5 TRIM5 parked VDDA sg13_hv_pmos w=1u l=0.5u
+xwsplit split VSSA cparasitic c=10f
+xwparked parked VSSA cparasitic c=10f
+
+* 1:31 splitter, its two halves share source and gate, so the ratio holds at any current
+xsplitramp RAMP vc split VDDA sg13_hv_pmos w=1u l=4u
+xsplitdump dump vc split VDDA sg13_hv_pmos w=31u l=4u ng=31
+xparkdump dump vc parked VDDA sg13_hv_pmos w=32u l=4u ng=32
+
+* ramp capacitor, 0.8 pF to VDDA for the column's supply gain, to be tuned from the supply-ripple run
+xcrampa RAMP VDDA cap_cmim w=22.9u l=22.9u
+xcramps RAMP VSSA cap_cmim w=28.1u l=28.1u
+xwramp RAMP VSSA cparasitic c=15f
+
+* reset level select
+xstartp startb RAMP_START VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xstartn startb RAMP_START VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
+xselaz tap_az startb follow VSSA sg13_hv_nmos w=1u l=0.45u
+xselstart tap_start RAMP_START follow VSSA sg13_hv_nmos w=1u l=0.45u
+xwfollow follow VSSA cparasitic c=5f
+
+* reset follower, about 10 uA, wide for the g_m of weak inversion, so that it and the switch stay under 8 kOhm
+xfollow VSSA follow level level sg13_hv_pmos w=80u l=0.5u
+xfollowb level VBP VDDA VDDA sg13_hv_pmos w=40u l=4u
+xwlevel level VSSA cparasitic c=10f
+xreset RAMP RAMP_RST level VSSA sg13_hv_nmos w=8u l=0.45u
+
+* dump node near the ramp's level, kept off the follower so that the reset level does not move with the dump current
+* nmos diode sinks the dump current, about 2 uA
+xdump dump dump VSSA VSSA sg13_hv_nmos w=4u l=2u
+xwdump dump VSSA cparasitic c=10f
+.ends ramp_core
