@@ -7,9 +7,18 @@ PYTHON       := python3
 STDCELL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_SOURCES := rtl/sequencer.sv rtl/cds_counter.sv
 
-.PHONY: all logic synth test-logic test-gates clean
+.PHONY: all logic synth test-logic test-gates test test-measure signoff clean
 
 all: logic synth test-logic
+
+# the project's own tests, then the whole sign-off
+test: logic synth test-measure signoff
+
+test-measure:
+	tclsh tests/cds_noise.test.tcl
+
+signoff: logic synth
+	signoff run signoff/column.toml
 
 # design for d_cosim
 logic: build/logic/column_logic.vvp

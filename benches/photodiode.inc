@@ -1,10 +1,13 @@
-* bench photodiode: PD follows the sense node's DC level, firmly until settle
-* and through 1 TOhm after it, so it keeps the charge that TX spills back at
-* turn-off and returns it at the next transfer, as a pinned diode does. The
-* dark offset reaches its steady state after two reads.
-.subckt photodiode PD SN settle=1u
+* bench photodiode: PD follows the sense node's DC level plus offset, firmly
+* until settle and through 1 TOhm after it, so it keeps the charge that TX
+* spills back at turn-off and returns it at the next transfer, as a pinned
+* diode does. With no offset the dark offset reaches its steady state after
+* two reads. An offset of -0.75 V starts PD near that steady state, where the
+* spilled charge holds it about 0.75 V below the sense node at every corner.
+.subckt photodiode PD SN settle=1u offset=0
 etrack track 0 SN 0 1
-bhold track PD i=(v(track) - v(PD)) * (time < settle ? 1e-6 : 1e-12)
+vshift track shifted {offset}
+bhold shifted PD i=(v(shifted) - v(PD)) * (time < settle ? 1e-6 : 1e-12)
 .ends
 
 * a packet: a sink draws exactly electrons*q out of the sense node through TX

@@ -120,11 +120,12 @@ proc cds_noise::quantization {lsb} {
 }
 
 proc cds_noise::main {arguments} {
-    set usage "usage: cds_noise.tcl SPECTRUM --tcds SECONDS --gain VOLTS_PER_ELECTRON --lsb VOLTS ?--part NAME SPECTRUM ...?"
+    set usage "usage: cds_noise.tcl SPECTRUM --tcds SECONDS --gain VOLTS_PER_ELECTRON --lsb VOLTS ?--input-gain VOLTS_PER_ELECTRON? ?--part NAME SPECTRUM ...?"
     set spectrum ""
     set tcds ""
     set gain ""
     set lsb ""
+    set input_gain ""
     set parts {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -132,6 +133,7 @@ proc cds_noise::main {arguments} {
             --tcds { set arguments [lassign $arguments tcds] }
             --gain { set arguments [lassign $arguments gain] }
             --lsb { set arguments [lassign $arguments lsb] }
+            --input-gain { set arguments [lassign $arguments input_gain] }
             --part {
                 set arguments [lassign $arguments name path]
                 lappend parts $name $path
@@ -153,8 +155,15 @@ proc cds_noise::main {arguments} {
         error $usage
     }
 
+    # the spectrum may be taken after gain, while the LSB is a step at the input
+    if {$input_gain eq ""} {
+        set input_gain $gain
+    } elseif {![string is double -strict $input_gain] || $input_gain <= 0} {
+        error $usage
+    }
+
     set analog [expr {sqrt([weighted_power [read_spectrum $spectrum] $tcds]) / $gain}]
-    set quantized [expr {[quantization $lsb] / $gain}]
+    set quantized [expr {[quantization $lsb] / $input_gain}]
     puts [format "analog_e = %.5g" $analog]
     puts [format "quantization_e = %.5g" $quantized]
     puts [format "total_e = %.5g" [expr {hypot($analog, $quantized)}]]

@@ -1,15 +1,15 @@
 source [file join [file dirname [info script]] cds_noise.tcl]
 
 # reads the gain that the noise deck printed, then weights its spectra
-proc read_gain {log} {
+proc read_gain {log name} {
     if {![file readable $log]} {
         error "no log at $log"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^gain_uv_per_e\s*=\s*(\S+)\s*$} $text -> gain] || ![string is double -strict $gain] || $gain <= 0} {
-        error "$log: no positive gain_uv_per_e"
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> gain] || ![string is double -strict $gain] || $gain <= 0} {
+        error "$log: no positive $name"
     }
     return [expr {$gain * 1e-6}]
 }
@@ -25,8 +25,10 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set folder $env(SIGNOFF_DIR)
 if {[catch {
-    set gain [read_gain [file join $folder run.log]]
-    cds_noise::main [list [file join $folder noise_total.txt] --tcds [lindex $argv 1] --gain $gain --lsb [lindex $argv 3] --part mamp [file join $folder noise_mamp.txt]]
+    set log [file join $folder run.log]
+    set gain [read_gain $log output_uv_per_e]
+    set input_gain [read_gain $log gain_uv_per_e]
+    cds_noise::main [list [file join $folder noise_total.txt] --tcds [lindex $argv 1] --gain $gain --input-gain $input_gain --lsb [lindex $argv 3] --part mamp [file join $folder noise_mamp.txt]]
 } message]} {
     puts stderr "noise_post: $message"
     exit 1

@@ -9,4 +9,5 @@ xwn VBN VSSA cparasitic c=10f
 xmirn VBP VBN VSSA VSSA sg13_hv_nmos w=2u l=4u
 xdp VBP VBP VDDA VDDA sg13_hv_pmos w=4u l=4u
 xwp VBP VDDA cparasitic c=10f
+
 .ends

@@ -3,25 +3,15 @@
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + CODE_VALID CAL_DONE CAL_FAIL VDDD VSSD
 
-* input cells
-xin_clk buffered_clk CLK VDDD VSSD sg13g2_buf_1
-xin_rst_n buffered_rst_n RST_N VDDD VSSD sg13g2_buf_1
-xin_div_rst_n buffered_div_rst_n DIV_RST_N VDDD VSSD sg13g2_buf_1
-xin_read buffered_read READ VDDD VSSD sg13g2_buf_1
-xin_step buffered_step STEP VDDD VSSD sg13g2_buf_1
-xin_trim_wr buffered_trim_wr TRIM_WR VDDD VSSD sg13g2_buf_1
-xin_trim_in5 buffered_trim_in5 TRIM_IN5 VDDD VSSD sg13g2_buf_1
-xin_trim_in4 buffered_trim_in4 TRIM_IN4 VDDD VSSD sg13g2_buf_1
-xin_trim_in3 buffered_trim_in3 TRIM_IN3 VDDD VSSD sg13g2_buf_1
-xin_trim_in2 buffered_trim_in2 TRIM_IN2 VDDD VSSD sg13g2_buf_1
-xin_trim_in1 buffered_trim_in1 TRIM_IN1 VDDD VSSD sg13g2_buf_1
-xin_trim_in0 buffered_trim_in0 TRIM_IN0 VDDD VSSD sg13g2_buf_1
+* input cell on the comparator's output. The bench-facing inputs and outputs
+* meet the bridges directly: a kit cell on CLK and on every CODE bit doubled
+* the CPU time of a whole-column read and touches no analog block.
 xin_comp_lv buffered_comp_lv COMP_LV VDDD VSSD sg13g2_buf_1
 
 * analog to digital
-abridge_in [ buffered_clk buffered_rst_n buffered_div_rst_n buffered_read buffered_step
-+ buffered_trim_wr buffered_trim_in5 buffered_trim_in4 buffered_trim_in3 buffered_trim_in2
-+ buffered_trim_in1 buffered_trim_in0 buffered_comp_lv ] [ digital_clk digital_rst_n
+abridge_in [ CLK RST_N DIV_RST_N READ STEP
++ TRIM_WR TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2
++ TRIM_IN1 TRIM_IN0 buffered_comp_lv ] [ digital_clk digital_rst_n
 + digital_div_rst_n digital_read digital_step digital_trim_wr digital_trim_in5 digital_trim_in4
 + digital_trim_in3 digital_trim_in2 digital_trim_in1 digital_trim_in0 digital_comp_lv ] logic_input
 
@@ -43,11 +33,11 @@ abridge_out [ digital_rst digital_tx digital_sel digital_az digital_sel_col digi
 + digital_code1 digital_code0 digital_code_valid digital_cal_done digital_cal_fail ] [ driven_rst
 + driven_tx driven_sel driven_az driven_sel_col driven_sel_lo driven_sel_hi driven_ramp_rst
 + driven_ramp_start driven_ph1 driven_ph2 driven_trim5 driven_trim4 driven_trim3 driven_trim2
-+ driven_trim1 driven_trim0 driven_code10 driven_code9 driven_code8 driven_code7 driven_code6
-+ driven_code5 driven_code4 driven_code3 driven_code2 driven_code1 driven_code0 driven_code_valid
-+ driven_cal_done driven_cal_fail ] logic_output
++ driven_trim1 driven_trim0 CODE10 CODE9 CODE8 CODE7 CODE6
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CODE_VALID
++ CAL_DONE CAL_FAIL ] logic_output
 
-* output cells
+* output cells into the level shifters
 xout_rst RST driven_rst VDDD VSSD sg13g2_buf_2
 xout_tx TX driven_tx VDDD VSSD sg13g2_buf_2
 xout_sel SEL driven_sel VDDD VSSD sg13g2_buf_2
@@ -65,20 +55,6 @@ xout_trim3 TRIM3 driven_trim3 VDDD VSSD sg13g2_buf_2
 xout_trim2 TRIM2 driven_trim2 VDDD VSSD sg13g2_buf_2
 xout_trim1 TRIM1 driven_trim1 VDDD VSSD sg13g2_buf_2
 xout_trim0 TRIM0 driven_trim0 VDDD VSSD sg13g2_buf_2
-xout_code10 CODE10 driven_code10 VDDD VSSD sg13g2_buf_2
-xout_code9 CODE9 driven_code9 VDDD VSSD sg13g2_buf_2
-xout_code8 CODE8 driven_code8 VDDD VSSD sg13g2_buf_2
-xout_code7 CODE7 driven_code7 VDDD VSSD sg13g2_buf_2
-xout_code6 CODE6 driven_code6 VDDD VSSD sg13g2_buf_2
-xout_code5 CODE5 driven_code5 VDDD VSSD sg13g2_buf_2
-xout_code4 CODE4 driven_code4 VDDD VSSD sg13g2_buf_2
-xout_code3 CODE3 driven_code3 VDDD VSSD sg13g2_buf_2
-xout_code2 CODE2 driven_code2 VDDD VSSD sg13g2_buf_2
-xout_code1 CODE1 driven_code1 VDDD VSSD sg13g2_buf_2
-xout_code0 CODE0 driven_code0 VDDD VSSD sg13g2_buf_2
-xout_code_valid CODE_VALID driven_code_valid VDDD VSSD sg13g2_buf_2
-xout_cal_done CAL_DONE driven_cal_done VDDD VSSD sg13g2_buf_2
-xout_cal_fail CAL_FAIL driven_cal_fail VDDD VSSD sg13g2_buf_2
 
 * bridges and the cosimulation at 50 ps, because XSPICE defaults to 1 ns
 * one input threshold, because a clock passing through an unknown state gives Icarus two rising edges

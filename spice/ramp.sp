@@ -121,7 +121,12 @@ xwfollow follow VSSA cparasitic c=5f
 
 * reset follower, about 10 uA, wide for the g_m of weak inversion, so that it and the switch stay under 8 kOhm
 xfollow VSSA follow level level sg13_hv_pmos w=80u l=0.5u
-xfollowb level VBP VDDA VDDA sg13_hv_pmos w=40u l=4u
+* The follower takes its own copy of the bias. Shared with the comparator's
+* tail, VBP closed a loop through the ramp that peaked near 550 kHz at slow.
+xfollowd followbias VBN VSSA VSSA sg13_hv_nmos w=2u l=4u
+xfollowm followbias followbias VDDA VDDA sg13_hv_pmos w=4u l=4u
+xcfollowbias followbias VDDA cap_cmim w=10u l=10u
+xfollowb level followbias VDDA VDDA sg13_hv_pmos w=40u l=4u
 xwlevel level VSSA cparasitic c=10f
 xreset RAMP RAMP_RST level VSSA sg13_hv_nmos w=8u l=0.45u
 

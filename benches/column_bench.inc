@@ -1,0 +1,57 @@
+* bench around the whole column: TRIM_WR is held at the release of RST_N, so
+* no search runs, and READ rises every read_period from first_read. The deck
+* sets the parameters, VDDA and the packet.
+.include $ROOT/spice/logic_pins.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/benches/photodiode.inc
+
+vddd vddd 0 {vddd}
+
+* clock, 100 MHz with 100 ps edges
+vclk clk_source 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 500
+
+* the divider first, then the sequencer
+vdiv div_source 0 pwl(0 0 10n 0 10.1n {vddd})
+rdiv div_source div_rst_n 500
+vrst rst_source 0 pwl(0 0 {release} 0 {release + 0.1n} {vddd})
+rrst rst_source rst_n 500
+vwr wr_source 0 pwl(0 {vddd} {release + 0.1u} {vddd} {release + 0.1u + 0.1n} 0)
+rwr wr_source trim_wr 500
+
+* trim code 32
+vhigh high_source 0 {vddd}
+rtrim5 high_source trim_in5 500
+rtrim4 0 trim_in4 500
+rtrim3 0 trim_in3 500
+rtrim2 0 trim_in2 500
+rtrim1 0 trim_in1 500
+rtrim0 0 trim_in0 500
+
+* read requests
+vread read_source 0 pulse(0 {vddd} {first_read} 100p 100p 20n {read_period})
+rread read_source read 500
+rstep 0 step 500
+
+* calibration levels 32 mV apart
+vcal_lo cal_lo_source 0 1.0
+vcal_hi cal_hi_source 0 1.032
+xrcal_lo cal_lo_source cal_lo 0 rppd w=1u l=37u
+xrcal_hi cal_hi_source cal_hi 0 rppd w=1u l=37u
+
+* photodiode, held near its steady state until the settle of the first read
+vpd pd pdbench 0
+xdiode pdbench sn photodiode settle={first_read + 3u} offset=-0.75
+
+xcolumn pd sn col ramp cal_lo cal_hi comp_lv rst_lv tx_lv sel_lv az_lv sel_col_lv sel_lo_lv sel_hi_lv
++ ramp_rst_lv ramp_start_lv ph1_lv ph2_lv trim5_lv trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv
++ vdda 0 vddd 0 column
+
+xlogic clk rst_n div_rst_n read step trim_wr trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
++ comp_lv rst_lv tx_lv sel_lv az_lv sel_col_lv sel_lo_lv sel_hi_lv ramp_rst_lv ramp_start_lv ph1_lv ph2_lv
++ trim5_lv trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv
++ code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ code_valid cal_done cal_fail vddd 0 column_logic_pins
+
+* XSPICE would otherwise cut trtol to 1 and triple the time points
+.option reltol=2e-3 xtrtol=7
