@@ -30,21 +30,20 @@ let dark_code = code_0
 let signal_code = code_1 - code_0
 print dark_code signal_code
 
-* settling of the dark read, with 40 ns for the sequencer's latency
+* settling of the dark read, with 40 ns for the sequencer's latency: COL's
+* movement over the 80 ns from AZ opening to the reset conversion, and over
+* the 300 ns before the signal conversion
 let start = 1.5u + 40n
 let az_open = start + 3.5u
 let reset_start = start + 3.58u
-let reset_final = start + 4.84u
+let signal_early = start + 8.14u
 let signal_start = start + 8.44u
-let signal_final = start + 15.4u
 meas tran col_az find v(col) at=$&az_open
 meas tran col_reset_start find v(col) at=$&reset_start
-meas tran col_reset_final find v(col) at=$&reset_final
+meas tran col_signal_early find v(col) at=$&signal_early
 meas tran col_signal_start find v(col) at=$&signal_start
-meas tran col_signal_final find v(col) at=$&signal_final
-let settle_az_uv = 1e6 * abs(col_az - col_reset_final)
-let settle_reset_uv = 1e6 * abs(col_reset_start - col_reset_final)
-let settle_signal_uv = 1e6 * abs(col_signal_start - col_signal_final)
-print settle_az_uv settle_reset_uv settle_signal_uv
+let settle_az_uv = 1e6 * abs(col_az - col_reset_start)
+let settle_signal_uv = 1e6 * abs(col_signal_early - col_signal_start)
+print settle_az_uv settle_signal_uv
 .endc
 .end

@@ -1,9 +1,9 @@
 * bench photodiode: PD follows the sense node's DC level plus offset, firmly
 * until settle and through 1 TOhm after it, so it keeps the charge that TX
 * spills back at turn-off and returns it at the next transfer, as a pinned
-* diode does. With no offset the dark offset reaches its steady state after
-* two reads. An offset of -0.75 V starts PD near that steady state, where the
-* spilled charge holds it about 0.75 V below the sense node at every corner.
+* diode does. With no offset the dark offset reaches its steady state only
+* after two reads. Started 0.9 V above the sense node, the first transfer
+* leaves COL within 25 mV of its steady dark level at the four corners.
 .subckt photodiode PD SN settle=1u offset=0
 etrack track 0 SN 0 1
 vshift track shifted {offset}
