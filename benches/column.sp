@@ -1,7 +1,7 @@
 whole column with its sequencer, dark and 200 e- reads at trim code 32
 * RST_N is released 1 us after the supplies, then come a dark read and a read
-* of 200 e-. The first read sees the ramp's reference within 1 % of its
-* settled slope, which moves the code of 200 e- by a count or two.
+* of 200 e-. The ramp's reference is still settling in the first read, which
+* the dark code hardly sees.
 .param release=1u first_read=1.5u read_period=15.8u transfer=4.96u
 .include $ROOT/benches/column_bench.inc
 
