@@ -169,6 +169,106 @@ The release of RST_N starts a six-trial binary search of the ramp trim, MSB firs
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typ
+     - slow
+     - fast
+     - slow_cold
+     - Bench
+   * - conversion gain (uV/e-)
+     - 146.6
+     - 133.9
+     - 159.1
+     - 163.3
+     - cg
+   * - readout noise with quantization (e- rms)
+     - 2.51
+     - 2.74
+     - 2.38
+     - 2.13
+     - noise
+   * - analog readout noise (e- rms)
+     - 2.41
+     - 2.64
+     - 2.28
+     - 2.03
+     - noise
+   * - dark code, first read (LSB)
+     - 53
+     - 127
+     - 15
+     - 97
+     - column
+   * - code of 200 e- less the dark code (LSB)
+     - 67
+     - 7
+     - 100
+     - 53
+     - column
+   * - COL movement before the signal conversion (uV)
+     - 73
+     - 36
+     - 139
+     - 42
+     - column
+   * - supply-ripple error, 10 mV at 100 kHz (e-)
+     - 240
+     - 12351
+     - 113
+     - 496
+     - psrr
+   * - ramp slope at trim code 32 (mV/us)
+     - 25.09
+     - 22.46
+     - 27.88
+     - 22.43
+     - ramp
+   * - slope at code 0 over code 32
+     - 0.676
+     - 0.677
+     - 0.676
+     - 0.676
+     - ramp
+   * - slope at code 63 over code 32
+     - 1.313
+     - 1.313
+     - 1.313
+     - 1.313
+     - ramp
+   * - slope 10 us after the supply, over 25 mV/us
+     - 1.002
+     - 0.898
+     - 1.113
+     - 0.895
+     - startup
+   * - phase margin, pixel reset loop (deg)
+     - 95.9
+     - 96.8
+     - 95.3
+     - 94.8
+     - pixel_loop
+   * - phase margin, preamp in auto-zero (deg)
+     - 95.4
+     - 97.2
+     - 94.1
+     - 95.7
+     - comparator_loop
+   * - phase margin, ramp reference loop (deg)
+     - 96.7
+     - 96.0
+     - 92.8
+     - 108.7
+     - ramp_loop
+   * - power, VDDA and VDDD (uW)
+     - 215.6
+     -
+     -
+     -
+     - power
+
+The figures come from the schematic, from one run of ``.ci/run`` on a clean clone. The supply-ripple error and the 200 e- code at slow do not meet the specification. Both are dominated by the first read of the deck, whose dark level is off its steady state.
 
 The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. The area of the drawn comparator core is not available, because the core is not drawn yet.

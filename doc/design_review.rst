@@ -41,7 +41,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The column was still settling when counting started.
      - serious
      - 300-clock settles, and M_AMP and R_L sized for a hold time constant near 0.2 us.
-     - The column deck prints COL's distance from its final value when AZ opens and at each conversion start.
+     - The column deck prints COL's movement over the 80 ns from AZ opening to the reset conversion and over the 300 ns before the signal conversion (34 to 149 uV over the corners, against the 60 uV of the plan's review at slow_cold, where it is 34 and 42 uV).
    * - R7
      - The power bench would not finish, and the sequencer's power was underestimated.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The column's supply gain is 0.33 to 0.48.
      - minor
      - The ramp's capacitor is split between VDDA and VSSA at 0.4.
-     - The supply-ripple deck at every corner.
+     - The supply-ripple deck at every corner. The row is not met yet, because the deck's first read is off its steady dark level.
    * - R10
      - The phase table left controls out of some phases, and a level test for the second trip ended every trial at once.
      - minor

@@ -17,31 +17,31 @@ sequencer --- level_up (1.2 to 3.3 V, one a line) ---> RST TX SEL AZ SEL_COL SEL
 
 ## Results at typical
 
-Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 3.3 V, 1.2 V, 27 C), from the run named in its row. `signoff run` is the whole sign-off run of `make test`; `signoff sim` is a single bench run of `signoff sim signoff/column.toml BENCH --corner typ`.
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the typical corner (tt, 3.3 V, 1.2 V, 27 C). All of them were made by one run of `.ci/run` on a clean clone, whose `signoff run signoff/column.toml` ran each named bench. The logic rows come from Icarus, not from the schematic.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| conversion_gain | at least 100 uV/e- | RESULT_CG | signoff run, bench cg |
-| function_typ | 50 to 500 LSB | RESULT_FUNCTION | signoff run, bench column |
-| dark_level | -32 to 128 LSB | RESULT_DARK | signoff run, bench column |
-| noise | at most 3.0 e- rms | RESULT_NOISE | signoff run, bench noise (CDS-weighted .noise estimate) |
-| noise_analog (stretch) | at most 1.5 e- rms | RESULT_NOISE_ANALOG | signoff run, bench noise (CDS-weighted .noise estimate) |
-| trim_span_low | at most 0.70 | RESULT_SPAN_LOW | signoff run, bench ramp |
-| trim_span_high | at least 1.30 | RESULT_SPAN_HIGH | signoff run, bench ramp |
-| trim_cover_low | at most 1.0 | RESULT_COVER_LOW | signoff run, bench ramp |
-| trim_cover_high | at least 1.0 | RESULT_COVER_HIGH | signoff run, bench ramp |
-| trim_monotonic | at least 0.1 % over 8 mismatch samples | RESULT_MONOTONIC | signoff run, bench ramp |
-| supply_ripple | at most 20 e- | RESULT_PSRR | signoff run, bench psrr |
-| power | at most 400 uW | RESULT_POWER | signoff run, bench power |
-| pixel_loop | at least 60 deg | RESULT_PIXEL_LOOP | signoff run, bench pixel_loop |
-| comparator_loop | at least 60 deg | RESULT_COMPARATOR_LOOP | signoff run, bench comparator_loop |
-| ramp_loop | at least 60 deg | RESULT_RAMP_LOOP | signoff run, bench ramp_loop |
-| startup | 0.5 to 2.0 | RESULT_STARTUP | signoff run, bench startup |
-| logic_bench | 0 failures | RESULT_LOGIC | signoff run, bench logic (Icarus) |
-| search_time | at most 12 us | RESULT_SEARCH | signoff run, bench logic (Icarus) |
-| reset_unknowns | 0 | RESULT_UNKNOWNS | signoff run, bench logic (Icarus) |
+| conversion_gain | at least 100 uV/e- | 146.6 uV/e- | signoff run, bench cg |
+| function_typ | 50 to 500 LSB | 67 LSB | signoff run, bench column |
+| dark_level | -32 to 128 LSB | 53 LSB | signoff run, bench column |
+| noise | at most 3.0 e- rms | 2.51 e- rms | signoff run, bench noise (CDS-weighted .noise estimate) |
+| noise_analog (stretch) | at most 1.5 e- rms | 2.41 e- rms, not met | signoff run, bench noise (CDS-weighted .noise estimate) |
+| trim_span_low | at most 0.70 | 0.676 | signoff run, bench ramp |
+| trim_span_high | at least 1.30 | 1.313 | signoff run, bench ramp |
+| trim_cover_low | at most 1.0 | 0.679 | signoff run, bench ramp |
+| trim_cover_high | at least 1.0 | 1.318 | signoff run, bench ramp |
+| trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.619 % (worst of 8 samples) | signoff run, bench ramp |
+| supply_ripple | at most 20 e- | 240 e-, not met | signoff run, bench psrr |
+| power | at most 400 uW | 215.6 uW (VDDA 180.8 uW, VDDD 34.8 uW) | signoff run, bench power |
+| pixel_loop | at least 60 deg | 95.9 deg | signoff run, bench pixel_loop |
+| comparator_loop | at least 60 deg | 95.4 deg | signoff run, bench comparator_loop |
+| ramp_loop | at least 60 deg | 96.7 deg | signoff run, bench ramp_loop |
+| startup | 0.5 to 2.0 | 1.002 | signoff run, bench startup |
+| logic_bench | 0 failures | 0 | signoff run, bench logic (Icarus) |
+| search_time | at most 12 us | 10.15 us | signoff run, bench logic (Icarus) |
+| reset_unknowns | 0 | 0 | signoff run, bench logic (Icarus) |
 
-The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints. The figures at the slow, fast and slow_cold corners are in the run's `build/signoff/column/spec/table.md`.
+The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints. The figures at the four corners are in doc/datasheet.rst and in the run's `build/signoff/column/spec/table.md`. The supply-ripple figure is dominated by the first read of the deck, whose dark level is about 50 counts off the steady one (doc/design_notes.rst), and at fast the two rippled reads also differ from each other by 137 counts.
 
 ## Tools
 
@@ -61,7 +61,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-One whole-column read of 1568 clocks at typical costs about RESULT_READ_CPU CPU minutes (power command, run RESULT_READ_RUN). A CI run of `.ci/run` on 8 cores took RESULT_CI_WALL of wall time.
+In the same CI run, the column deck at typical (33.2 us simulated, two reads of 1568 clocks after 1.5 us of start-up) took 21.5 minutes on one thread, so one whole-column read costs about 10 CPU minutes. The supply-ripple deck (four reads) took about 50 minutes at each corner. The whole `.ci/run` took 62 minutes of wall time on 8 cores (342 CPU minutes).
 
 ## Notes on the benches
 
