@@ -41,7 +41,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The column was still settling when counting started.
      - serious
      - 300-clock settles, and M_AMP and R_L sized for a hold time constant near 0.2 us.
-     - The column deck prints COL's movement over the 80 ns from AZ opening to the reset conversion and over the 300 ns before the signal conversion (34 to 149 uV over the corners, against the 60 uV of the plan's review at slow_cold, where it is 34 and 42 uV).
+     - The column deck prints COL's movement over the 80 ns from AZ opening to the reset conversion and over the 300 ns before the signal conversion At slow_cold these are 34 and 42 uV, under the 60 uV that the review asks there. At fast they are 149 and 139 uV.
    * - R7
      - The power bench would not finish, and the sequencer's power was underestimated.
      - serious
