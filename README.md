@@ -41,7 +41,7 @@ Every figure below comes from the schematic with estimated wire loads (no block 
 | search_time | at most 12 us | 10.15 us | signoff run, bench logic (Icarus) |
 | reset_unknowns | 0 | 0 | signoff run, bench logic (Icarus) |
 
-The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints. The figures at the four corners are in doc/datasheet.rst and in the run's `build/signoff/column/spec/table.md`. The supply-ripple figure is dominated by the first read of the deck, whose dark level is about 50 counts off the steady one (doc/design_notes.rst), and at fast the two rippled reads also differ from each other by 137 counts.
+The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints. The figures at the four corners are in the datasheet and in the run's `build/signoff/column/spec/table.md`. The supply-ripple figure is dominated by the first read of the deck, whose dark level is about 50 counts off the steady one (see the design notes), and at fast the two rippled reads also differ from each other by 137 counts.
 
 ## Tools
 
