@@ -72,5 +72,6 @@ In the same CI run, the column deck at typical (33.2 us simulated, two reads of 
 
 ## Documents
 
+- doc/datasheet.rst: ports, operation and the characteristics at the four corners.
 - doc/design_review.rst: the review table of the plan.
 - doc/design_notes.rst: the design failures met, with their causes and fixes.
