@@ -61,7 +61,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the same CI run, the column deck at typical (33.2 us simulated, two reads of 1568 clocks after 1.5 us of start-up) took 21.5 minutes on one thread, so one whole-column read costs about 10 CPU minutes. The supply-ripple deck (four reads) took about 50 minutes at each corner. The whole `.ci/run` took 62 minutes of wall time on 8 cores (342 CPU minutes).
+In the same CI run, the column deck at typical (33.2 us simulated, two reads of 1568 clocks after 1.5 us of start-up) took 21.5 minutes on one thread, so one whole-column read costs about 10 CPU minutes. The supply-ripple deck (four reads) took about 50 minutes at each corner. The whole `.ci/run` took 62 minutes of wall time on 8 cores (342 CPU minutes). A later clean-clone run, which ended SIGNOFF OPEN, took 79 minutes while it shared the machine with another run for its first half hour.
 
 ## Notes on the benches
 
