@@ -41,7 +41,7 @@ proc power::figure {text name} {
     return $value
 }
 
-proc power::simulate {folder deck} {
+proc power::simulate {deck} {
     set log [file rootname $deck].log
     if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
         error "ngspice failed on [file tail $deck]: $message"
@@ -80,7 +80,7 @@ proc power::main {} {
     }
     set deck [file join $folder counter.sp]
     write_text $deck "$header.include $counter_netlist\n[join $body \n]\n"
-    set text [simulate $folder $deck]
+    set text [simulate $deck]
     set active_fj [figure $text energy_per_clock_fj]
     set idle_fj [figure $text idle_energy_per_clock_fj]
 
@@ -111,7 +111,7 @@ print vdda_analog_ua vddd_analog_ua
 }]
     set saved [pwd]
     cd $folder
-    set text [simulate $folder $deck]
+    set text [simulate $deck]
     cd $saved
     set vdda_uw [expr {[figure $text vdda_analog_ua] * $env(SIGNOFF_VDD)}]
     set vddd_analog_uw [expr {[figure $text vddd_analog_ua] * $env(SIGNOFF_VDDD)}]
