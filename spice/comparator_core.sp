@@ -34,12 +34,4 @@ xcoutn OUTN VSSA cap_cmim w=10.5u l=10.5u
 xazp gatep AZ OUTP VSSA sg13_hv_nmos w=0.5u l=0.45u
 xazn gaten AZ OUTN VSSA sg13_hv_nmos w=0.5u l=0.45u
 
-* wiring
-xwleft left VSSA cparasitic c=5f
-xwright right VSSA cparasitic c=5f
-xwgatep gatep VSSA cparasitic c=3f
-xwgaten gaten VSSA cparasitic c=3f
-xwoutp OUTP VSSA cparasitic c=5f
-xwoutn OUTN VSSA cparasitic c=5f
-xwtail tail VSSA cparasitic c=5f
 .ends
