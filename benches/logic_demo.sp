@@ -1,5 +1,5 @@
 logic demo: reset, trim load and the start of a read
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/logic_pins.sp
 
 * supplies
@@ -31,10 +31,11 @@ rtrim0 high_source trim_in0 500
 vread read_source 0 pwl(0 0 71n 0 71.1n {vddd} 81n {vddd} 81.1n 0)
 rread read_source read 500
 rstep 0 step 500
+rshutter 0 shutter 500
 rcomp 0 comp_lv 500
 
-xlogic clk rst_n div_rst_n read step trim_wr trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
-+ comp_lv rst tx sel az sel_col sel_lo sel_hi ramp_rst ramp_start ph1 ph2
+xlogic clk rst_n div_rst_n read step shutter trim_wr trim_in5 trim_in4 trim_in3 trim_in2 trim_in1
++ trim_in0 comp_lv rst tx sel az sel_col sel_lo sel_hi ramp_rst ramp_start ph1 ph2
 + trim5 trim4 trim3 trim2 trim1 trim0
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + code_valid cal_done cal_fail vddd 0 column_logic_pins

@@ -3,7 +3,7 @@
 // d_cosim numbers the bits of a vector port from its left end, so both
 // vectors are declared ascending and element k is the bridge's pin k.
 module column_logic (
-  input  logic [0:12] inputs,
+  input  logic [0:13] inputs,
   output logic [0:30] outputs
 );
 
@@ -13,9 +13,10 @@ module column_logic (
     .DIV_RST_N  (inputs[2]),
     .READ       (inputs[3]),
     .STEP       (inputs[4]),
-    .TRIM_WR    (inputs[5]),
-    .TRIM_IN    (inputs[6:11]),
-    .COMP_LV    (inputs[12]),
+    .SHUTTER    (inputs[5]),
+    .TRIM_WR    (inputs[6]),
+    .TRIM_IN    (inputs[7:12]),
+    .COMP_LV    (inputs[13]),
     .RST        (outputs[0]),
     .TX         (outputs[1]),
     .SEL        (outputs[2]),

@@ -6,6 +6,7 @@ module sequencer (
   input  logic        DIV_RST_N,
   input  logic        READ,
   input  logic        STEP,
+  input  logic        SHUTTER,
   input  logic        TRIM_WR,
   input  logic [5:0]  TRIM_IN,
   input  logic        COMP_LV,
@@ -34,18 +35,29 @@ module sequencer (
   localparam int TRANSFER_CLOCKS   = 58;
   localparam int SIGNAL_CONV_CLOCKS = 704;
   localparam int END_CLOCKS        = 20;
+  localparam int SHUTTER_RESET_CLOCKS = 20;
   localparam int AUTOZERO_CLOCKS   = 30;
-  localparam int TRIAL_RESET_CLOCKS = 16;
-  localparam int FIRST_TRIP_LIMIT  = 64;
+  localparam int CAL_END_CLOCKS    = 4;
   localparam int STEP_COUNT_LIMIT  = 128;
   localparam int STEP_COUNT_TARGET = 127;
+
+  // The trial reset is short because the reset follower settles with a time
+  // constant under 20 ns, and an error of the start level moves only the
+  // first trip, not the counted step.
+  localparam int TRIAL_RESET_CLOCKS = 8;
+
+  // The ramp starts 7 to 9 mV below CAL_LO, so at the slowest slope of a
+  // search (212 uV a clock) and with 7 clocks of comparator lag and
+  // synchroniser the first trip lands by clock 50. A limit of 56 keeps the
+  // longest search within 12 us of the release of RST_N.
+  localparam int FIRST_TRIP_LIMIT  = 56;
 
   // A first trip earlier than this is refused, because the pedestal puts it
   // near count 24 even at the fastest trimmed slope, so an earlier one means
   // the ramp started at or above CAL_LO.
   localparam int FIRST_TRIP_EARLIEST = 8;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     IDLE,
     START,
     READ_RESET,
@@ -56,6 +68,8 @@ module sequencer (
     SIGNAL_SETTLE,
     SIGNAL_CONV,
     READ_END,
+    SHUTTER_TRANSFER,
+    SHUTTER_RESET,
     AUTOZERO,
     TRIAL_RESET,
     TRIAL_LOW,
@@ -74,7 +88,8 @@ module sequencer (
   logic        sensing, trip;
   logic        last_trial;
   logic [5:0]  trial_bit;
-  logic        search_clk, phase_clk;
+  logic        state_clk, phase_clk, search_clk;
+  logic        shutter_previous, shutter_request;
   logic        count_clear, count_down, count_up;
 
   // reset synchronisers
@@ -98,17 +113,31 @@ module sequencer (
       PH2 <= (divider + 3'd1) >= 3'd4 && (divider + 3'd1) <= 3'd6;
     end
 
-  // comparator synchroniser
-  always_ff @(posedge CLK or negedge reset_n)
+  // The state and the controls are clocked only when the state changes, and
+  // the phase counter and the trip detection stop while idle.
+  clock_gate state_gate (.CLK(CLK), .ENABLE(state_next != state), .GATED_CLK(state_clk));
+  clock_gate phase_gate (.CLK(CLK), .ENABLE(state != IDLE), .GATED_CLK(phase_clk));
+
+  // The comparator synchroniser stops while idle. Every read and the search
+  // run at least 30 clocks before their first conversion, so it follows
+  // COMP_LV again long before a trip can count.
+  always_ff @(posedge phase_clk or negedge reset_n)
     if (!reset_n) {comp_sync, comp_meta} <= 2'b00;
     else          {comp_sync, comp_meta} <= {comp_meta, COMP_LV};
+
+  // shutter request on a rising edge
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) shutter_previous <= 1'b0;
+    else          shutter_previous <= SHUTTER;
+
+  assign shutter_request = SHUTTER && !shutter_previous;
 
   // trip detection
   assign sensing = state == RESET_CONV || state == SIGNAL_CONV ||
                    state == TRIAL_LOW  || state == TRIAL_HIGH;
   assign trip = sensing && armed && comp_sync && !done;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge phase_clk or negedge reset_n)
     if (!reset_n) begin
       armed <= 1'b0;
       done  <= 1'b0;
@@ -129,8 +158,11 @@ module sequencer (
       START:
         if (TRIM_WR) state_next = IDLE;
         else         state_next = AUTOZERO;
+      // A read drops a shutter request of the same clock, because its own
+      // transfer empties the photodiode as well.
       IDLE:
-        if (READ && CAL_DONE) state_next = READ_RESET;
+        if (READ && CAL_DONE)                  state_next = READ_RESET;
+        else if (shutter_request && CAL_DONE) state_next = SHUTTER_TRANSFER;
       READ_RESET:
         if (phase == RESET_CLOCKS - 1) state_next = READ_SETTLE;
       READ_SETTLE:
@@ -147,6 +179,10 @@ module sequencer (
         if (phase == SIGNAL_CONV_CLOCKS - 1) state_next = READ_END;
       READ_END:
         if (phase == END_CLOCKS - 1) state_next = IDLE;
+      SHUTTER_TRANSFER:
+        if (phase == TRANSFER_CLOCKS - 1) state_next = SHUTTER_RESET;
+      SHUTTER_RESET:
+        if (phase == SHUTTER_RESET_CLOCKS - 1) state_next = IDLE;
       AUTOZERO:
         if (phase == AUTOZERO_CLOCKS - 1) state_next = TRIAL_RESET;
       TRIAL_RESET:
@@ -164,19 +200,17 @@ module sequencer (
         else if (trip || phase == STEP_COUNT_LIMIT - 1)
           state_next = TRIAL_RESET;
       CAL_END:
-        if (phase == END_CLOCKS - 1) state_next = IDLE;
+        if (phase == CAL_END_CLOCKS - 1) state_next = IDLE;
       default:
         state_next = IDLE;
     endcase
   end
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge state_clk or negedge reset_n)
     if (!reset_n) state <= START;
     else          state <= state_next;
 
-  // phase counter, stopped while idle
-  clock_gate phase_gate (.CLK(CLK), .ENABLE(state != IDLE), .GATED_CLK(phase_clk));
-
+  // phase counter
   always_ff @(posedge phase_clk or negedge reset_n)
     if (!reset_n)                 phase <= '0;
     else if (state_next != state) phase <= '0;
@@ -207,7 +241,7 @@ module sequencer (
     end
 
   // read mode
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge state_clk or negedge reset_n)
     if (!reset_n)                                   step_read <= 1'b0;
     else if (state == IDLE && state_next != IDLE)   step_read <= STEP;
 
@@ -225,12 +259,12 @@ module sequencer (
     .COUNT(CODE)
   );
 
-  // controls, registered from the next state
+  // controls, registered from the next state when it changes
   logic step_next, pixel_next;
   assign step_next  = state == IDLE ? STEP : step_read;
   assign pixel_next = !step_next;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge state_clk or negedge reset_n)
     if (!reset_n) begin
       {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0000_10;
       CODE_VALID <= 1'b0;
@@ -245,6 +279,8 @@ module sequencer (
         TRANSFER:      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, pixel_next, 1'b0, pixel_next, 1'b0, step_next, 1'b1, 1'b1};
         SIGNAL_SETTLE: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, 1'b0, step_next, 1'b1, 1'b1};
         SIGNAL_CONV:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, 1'b0, step_next, 1'b0, 1'b1};
+        SHUTTER_TRANSFER: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b111_0000_10;
+        SHUTTER_RESET: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b110_0000_10;
         AUTOZERO:      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_1010_10;
         TRIAL_RESET:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0010_11;
         TRIAL_LOW:     {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0010_01;

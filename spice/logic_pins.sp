@@ -1,7 +1,7 @@
-.subckt column_logic_pins CLK RST_N DIV_RST_N READ STEP TRIM_WR TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2
-+ TRIM_IN1 TRIM_IN0 COMP_LV RST TX SEL AZ SEL_COL SEL_LO SEL_HI RAMP_RST RAMP_START PH1 PH2 TRIM5
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ CODE_VALID CAL_DONE CAL_FAIL VDDD VSSD
+.subckt column_logic_pins CLK RST_N DIV_RST_N READ STEP SHUTTER TRIM_WR TRIM_IN5 TRIM_IN4 TRIM_IN3
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 COMP_LV RST TX SEL AZ SEL_COL SEL_LO SEL_HI RAMP_RST RAMP_START PH1 PH2
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1
++ CODE0 CODE_VALID CAL_DONE CAL_FAIL VDDD VSSD
 
 * input cell on the comparator's output. The bench-facing inputs and outputs
 * meet the bridges directly: a kit cell on CLK and on every CODE bit doubled
@@ -9,15 +9,16 @@
 xin_comp_lv buffered_comp_lv COMP_LV VDDD VSSD sg13g2_buf_1
 
 * analog to digital
-abridge_in [ CLK RST_N DIV_RST_N READ STEP
+abridge_in [ CLK RST_N DIV_RST_N READ STEP SHUTTER
 + TRIM_WR TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2
 + TRIM_IN1 TRIM_IN0 buffered_comp_lv ] [ digital_clk digital_rst_n
-+ digital_div_rst_n digital_read digital_step digital_trim_wr digital_trim_in5 digital_trim_in4
-+ digital_trim_in3 digital_trim_in2 digital_trim_in1 digital_trim_in0 digital_comp_lv ] logic_input
++ digital_div_rst_n digital_read digital_step digital_shutter digital_trim_wr digital_trim_in5
++ digital_trim_in4 digital_trim_in3 digital_trim_in2 digital_trim_in1 digital_trim_in0
++ digital_comp_lv ] logic_input
 
 * sequencer in icarus
-alogic [ digital_clk digital_rst_n digital_div_rst_n digital_read digital_step digital_trim_wr
-+ digital_trim_in5 digital_trim_in4 digital_trim_in3 digital_trim_in2 digital_trim_in1
+alogic [ digital_clk digital_rst_n digital_div_rst_n digital_read digital_step digital_shutter
++ digital_trim_wr digital_trim_in5 digital_trim_in4 digital_trim_in3 digital_trim_in2 digital_trim_in1
 + digital_trim_in0 digital_comp_lv ] [ digital_rst digital_tx digital_sel digital_az digital_sel_col
 + digital_sel_lo digital_sel_hi digital_ramp_rst digital_ramp_start digital_ph1 digital_ph2
 + digital_trim5 digital_trim4 digital_trim3 digital_trim2 digital_trim1 digital_trim0 digital_code10

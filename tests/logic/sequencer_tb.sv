@@ -5,6 +5,12 @@ module sequencer_tb;
   localparam real CLOCK_NS  = 10.0;
   localparam int  NO_TRIP   = 100000;
   localparam int  READ_CLOCKS = 1568;
+  localparam int  SHUTTER_TRANSFER_CLOCKS = 58;
+  localparam int  SHUTTER_CLOCKS = 78;
+  localparam int  AUTOZERO_CLOCKS = 30;
+  localparam int  TRIAL_RESET_CLOCKS = 8;
+  localparam int  FIRST_TRIP_LIMIT = 56;
+  localparam int  SYNCHRONISER_CLOCKS = 2;
   localparam int  SEARCH_TIMEOUT_CLOCKS = 2000;
 
   // comparator modes of the bench
@@ -13,12 +19,14 @@ module sequencer_tb;
   localparam int STUCK_LOW   = 2;
   localparam int STUCK_HIGH  = 3;
   localparam int AT_ONCE     = 4;
+  localparam int LATEST      = 5;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b1;
   logic        DIV_RST_N = 1'b1;
   logic        READ = 1'b0;
   logic        STEP = 1'b0;
+  logic        SHUTTER = 1'b0;
   logic        TRIM_WR = 1'b0;
   logic [5:0]  TRIM_IN = '0;
   logic        COMP_LV = 1'b0;
@@ -46,6 +54,8 @@ module sequencer_tb;
   int  comparator_mode = TRIP_COUNTS;
   int  comparator_lag = 0;
   real untrimmed_slope = 1.0;
+  real start_uv = 6000.0;
+  int  latest_trip = NO_TRIP;
   int  reset_trip = NO_TRIP;
   int  signal_trip = NO_TRIP;
   int  ramp_clocks = 0;
@@ -63,7 +73,7 @@ module sequencer_tb;
 
     if (RAMP_RST !== 1'b0) begin
       ramp_clocks = 0;
-      ramp_uv = RAMP_START === 1'b1 ? -6000.0 : 0.0;
+      ramp_uv = RAMP_START === 1'b1 ? -start_uv : 0.0;
     end else begin
       ramp_clocks++;
       ramp_uv += slope_uv(TRIM, untrimmed_slope);
@@ -78,6 +88,8 @@ module sequencer_tb;
       SLOPE:       decision = ramp_uv > (SEL_HI === 1'b1 ? 32000.0 : 0.0);
       STUCK_LOW:   decision = 1'b0;
       STUCK_HIGH:  decision = 1'b1;
+      // first trip on CAL_LO at a set clock, none on CAL_HI
+      LATEST:      decision = RAMP_RST === 1'b0 && SEL_LO === 1'b1 && ramp_clocks >= latest_trip;
       default:     decision = RAMP_RST === 1'b0;
     endcase
     comparator_pipe = {comparator_pipe[14:0], decision};
@@ -121,6 +133,8 @@ module sequencer_tb;
   // calibration sequence counts
   int autozero_clocks = 0;
   int trial_reset_clocks[$];
+  int trial_low_clocks[8];
+  int trial_high_clocks[8];
   int trials = 0;
   logic previous_trial_reset = 1'b0;
 
@@ -137,6 +151,10 @@ module sequencer_tb;
         check(SEL_LO === 1'b1 && AZ === 1'b0, "controls during trial reset");
       end
       if (RAMP_RST === 1'b0 && previous_trial_reset) trials++;
+      if (RAMP_RST === 1'b0 && trials > 0 && trials <= 8) begin
+        if (SEL_LO === 1'b1) trial_low_clocks[trials - 1]++;
+        if (SEL_HI === 1'b1) trial_high_clocks[trials - 1]++;
+      end
       previous_trial_reset = RAMP_RST === 1'b1 && RAMP_START === 1'b1;
     end
   end
@@ -155,10 +173,19 @@ module sequencer_tb;
     return {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1};
   endfunction
 
+  // expected controls of a shutter
+  function automatic logic [9:0] shutter_controls(input int clock, input logic code_valid);
+    if (clock < SHUTTER_TRANSFER_CLOCKS) return {1'b1, 1'b1, 1'b1, 6'b000010, code_valid};
+    if (clock < SHUTTER_CLOCKS)          return {1'b1, 1'b1, 1'b0, 6'b000010, code_valid};
+    return {1'b0, 1'b0, 1'b0, 6'b000010, code_valid};
+  endfunction
+
   function automatic int conversion_count(input int trip, input int window);
     // the synchroniser lets one more clock be counted after the trip
     return trip + 1 < window ? trip + 1 : window;
   endfunction
+
+  realtime release_time = 0.0;
 
   task automatic reset_column(input bit trim_write, input logic [5:0] trim_code);
     @(negedge CLK);
@@ -170,19 +197,39 @@ module sequencer_tb;
     autozero_clocks = 0;
     trials = 0;
     trial_reset_clocks.delete();
+    foreach (trial_low_clocks[i]) begin
+      trial_low_clocks[i] = 0;
+      trial_high_clocks[i] = 0;
+    end
     #(CLOCK_NS / 4) RST_N = 1'b1;
+    release_time = $realtime;
   endtask
 
-  task automatic run_read(input bit step, input int expected_code, input string name);
+  task automatic check_idle(input int clocks, input string name);
+    logic [8:0] seen;
+    repeat (clocks) begin
+      @(negedge CLK);
+      seen = {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START};
+      check(seen === 9'b000000010, $sformatf("%s: idle controls %b", name, seen));
+    end
+  endtask
+
+  // A shutter request at clock -1 comes with READ, and at any later clock
+  // lasts one clock within the read.
+  task automatic run_read(input bit step, input int expected_code, input string name,
+                          input int shutter_at = NO_TRIP);
     logic [9:0] seen;
     @(negedge CLK);
     READ = 1'b1;
     STEP = step;
+    SHUTTER = shutter_at == -1;
     @(posedge CLK);
     #1 READ = 1'b0;
     STEP = 1'b0;
+    SHUTTER = 1'b0;
     for (int clock = 0; clock < READ_CLOCKS + 10; clock++) begin
       @(negedge CLK);
+      SHUTTER = clock == shutter_at;
       seen = {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START, CODE_VALID};
       if (clock < READ_CLOCKS)
         check(seen === read_controls(clock, step),
@@ -196,20 +243,64 @@ module sequencer_tb;
           $sformatf("%s: CODE %0d, expected %0d", name, $signed(CODE), expected_code));
   endtask
 
-  task automatic trip_count_read(input bit step, input int reset_at, input int signal_at);
+  task automatic trip_count_read(input bit step, input int reset_at, input int signal_at,
+                                 input int shutter_at = NO_TRIP);
     comparator_mode = TRIP_COUNTS;
     comparator_lag = 0;
     reset_trip = reset_at;
     signal_trip = signal_at;
     run_read(step, conversion_count(signal_at, 704) - conversion_count(reset_at, 128),
-             $sformatf("read %0d/%0d step %0d", reset_at, signal_at, step));
+             $sformatf("read %0d/%0d step %0d shutter %0d", reset_at, signal_at, step, shutter_at),
+             shutter_at);
+  endtask
+
+  // SHUTTER held for a number of clocks and raised again for one clock at
+  // again_at, READ for one clock at read_at
+  task automatic run_shutter(input int hold_clocks, input int again_at, input int read_at,
+                             input string name);
+    logic [9:0] seen;
+    logic [10:0] code_before = CODE;
+    logic code_valid_before = CODE_VALID;
+    int span = (hold_clocks > SHUTTER_CLOCKS ? hold_clocks : SHUTTER_CLOCKS) + 10;
+    int tx_clocks = 0, rst_clocks = 0, sel_clocks = 0;
+    int tx_last = -1, rst_last = -1;
+    @(negedge CLK);
+    SHUTTER = 1'b1;
+    for (int clock = 0; clock < span; clock++) begin
+      @(negedge CLK);
+      SHUTTER = clock + 1 < hold_clocks || clock == again_at;
+      READ = clock == read_at;
+      seen = {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START, CODE_VALID};
+      check(seen === shutter_controls(clock, code_valid_before),
+            $sformatf("%s: controls %b at clock %0d, expected %b", name, seen, clock,
+                      shutter_controls(clock, code_valid_before)));
+      check(CODE === code_before, $sformatf("%s: CODE changed at clock %0d", name, clock));
+      if (TX === 1'b1) begin
+        tx_clocks++;
+        tx_last = clock;
+      end
+      if (RST === 1'b1) begin
+        rst_clocks++;
+        rst_last = clock;
+      end
+      if (SEL === 1'b1) sel_clocks++;
+    end
+    READ = 1'b0;
+
+    // phase table
+    check(tx_clocks == SHUTTER_TRANSFER_CLOCKS, $sformatf("%s: TX high %0d clocks", name, tx_clocks));
+    check(rst_clocks == SHUTTER_CLOCKS, $sformatf("%s: RST high %0d clocks", name, rst_clocks));
+    check(sel_clocks == SHUTTER_CLOCKS, $sformatf("%s: SEL high %0d clocks", name, sel_clocks));
+    check(tx_last < rst_last, $sformatf("%s: TX falls at clock %0d, RST at %0d", name, tx_last + 1, rst_last + 1));
+    $display("%s: TX %0d clocks, RST and SEL %0d clocks, TX falls %0d clocks before RST",
+             name, tx_clocks, rst_clocks, rst_last - tx_last);
   endtask
 
   // the bench's own account of the search
   function automatic int step_count(input int code, input real untrimmed);
     real slope = slope_uv(code, untrimmed);
-    int low_clock = int'($floor(6000.0 / slope)) + 1;
-    int high_clock = int'($floor(38000.0 / slope)) + 1;
+    int low_clock = int'($floor(start_uv / slope)) + 1;
+    int high_clock = int'($floor((start_uv + 32000.0) / slope)) + 1;
     return high_clock - low_clock;
   endfunction
 
@@ -221,7 +312,6 @@ module sequencer_tb;
   endfunction
 
   task automatic wait_search(output real end_us);
-    realtime release_time = $realtime;
     int clocks = 0;
     while (CAL_DONE !== 1'b1 && clocks < SEARCH_TIMEOUT_CLOCKS) begin
       @(negedge CLK);
@@ -230,35 +320,80 @@ module sequencer_tb;
     end_us = ($realtime - release_time) / 1000.0;
   endtask
 
-  task automatic search(input real untrimmed, input int lag);
+  task automatic check_search(input logic [5:0] expected, input string name);
+    check(CAL_DONE === 1'b1, {name, ": no CAL_DONE"});
+    check(CAL_FAIL === 1'b0, {name, ": CAL_FAIL"});
+    check(TRIM === expected, $sformatf("%s: TRIM %0d, expected %0d", name, TRIM, expected));
+    check(autozero_clocks == AUTOZERO_CLOCKS, $sformatf("%s: auto-zero %0d clocks", name, autozero_clocks));
+    check(trials == 6, $sformatf("%s: %0d trials", name, trials));
+    foreach (trial_reset_clocks[i])
+      check(trial_reset_clocks[i] == TRIAL_RESET_CLOCKS,
+            $sformatf("%s: trial reset %0d clocks", name, trial_reset_clocks[i]));
+  endtask
+
+  task automatic search(input real untrimmed, input int lag, input real start_mv);
     real end_us;
-    int expected = expected_trim(untrimmed);
+    int expected;
+    string name = $sformatf("search %.2f start %.0f mV", untrimmed, start_mv);
     comparator_mode = SLOPE;
     comparator_lag = lag;
     untrimmed_slope = untrimmed;
+    start_uv = 1000.0 * start_mv;
+    expected = expected_trim(untrimmed);
     reset_column(1'b0, 6'd0);
 
-    // READ is ignored while the search runs
+    // READ and SHUTTER are ignored while the search runs, and SHUTTER held
+    // high across CAL_DONE is not a request
     repeat (100) @(negedge CLK);
     READ = 1'b1;
+    SHUTTER = 1'b1;
     @(negedge CLK);
     READ = 1'b0;
+    SHUTTER = 1'b0;
+    repeat (100) @(negedge CLK);
+    SHUTTER = 1'b1;
 
     wait_search(end_us);
     if (end_us > search_end_us) search_end_us = end_us;
-    check(CAL_DONE === 1'b1, $sformatf("search %.2f: no CAL_DONE", untrimmed));
-    check(CAL_FAIL === 1'b0, $sformatf("search %.2f: CAL_FAIL", untrimmed));
-    check(TRIM === 6'(expected), $sformatf("search %.2f: TRIM %0d, expected %0d", untrimmed, TRIM, expected));
-    check(autozero_clocks == 30, $sformatf("search %.2f: auto-zero %0d clocks", untrimmed, autozero_clocks));
-    check(trials == 6, $sformatf("search %.2f: %0d trials", untrimmed, trials));
-    foreach (trial_reset_clocks[i])
-      check(trial_reset_clocks[i] == 16, $sformatf("search %.2f: trial reset %0d clocks", untrimmed, trial_reset_clocks[i]));
-    $display("search untrimmed %.2f lag %0d: TRIM %0d (expected %0d), step count %0d, end %.2f us",
-             untrimmed, lag, TRIM, expected, step_count(TRIM, untrimmed), end_us);
+    check_search(6'(expected), name);
+    $display("%s lag %0d: TRIM %0d (expected %0d), step count %0d, end %.3f us",
+             name, lag, TRIM, expected, step_count(TRIM, untrimmed), end_us);
+    check_idle(5, {name, ", SHUTTER held"});
+    SHUTTER = 1'b0;
 
     // a step read at the searched code
     repeat (5) @(negedge CLK);
-    run_read(1'b1, step_count(TRIM, untrimmed), $sformatf("step read %.2f", untrimmed));
+    run_read(1'b1, step_count(TRIM, untrimmed), {name, ", step read"});
+  endtask
+
+  // Every first trip comes in the last clock that the sequencer allows, and
+  // no trial sees a second trip, so every high phase runs to count 128.
+  task automatic longest_search();
+    real end_us;
+    string name = "longest search";
+    comparator_mode = LATEST;
+    comparator_lag = 0;
+    latest_trip = FIRST_TRIP_LIMIT - SYNCHRONISER_CLOCKS;
+    reset_column(1'b0, 6'd0);
+    wait_search(end_us);
+    if (end_us > search_end_us) search_end_us = end_us;
+    check_search(6'd63, name);
+    for (int i = 0; i < 6; i++) begin
+      check(trial_low_clocks[i] == FIRST_TRIP_LIMIT,
+            $sformatf("%s: trial %0d first trip after %0d clocks", name, i, trial_low_clocks[i]));
+      check(trial_high_clocks[i] == 128,
+            $sformatf("%s: trial %0d high phase %0d clocks", name, i, trial_high_clocks[i]));
+    end
+    $display("%s: first trips after %0d clocks, high phases %0d clocks, end %.3f us",
+             name, trial_low_clocks[0], trial_high_clocks[0], end_us);
+
+    // one clock later is a failed trial
+    latest_trip = FIRST_TRIP_LIMIT - SYNCHRONISER_CLOCKS + 1;
+    reset_column(1'b0, 6'd0);
+    wait_search(end_us);
+    check(CAL_DONE === 1'b1 && CAL_FAIL === 1'b1, {name, ", one clock later: no CAL_FAIL"});
+    check(trials == 1, $sformatf("%s, one clock later: %0d trials", name, trials));
+    $display("first trip one clock later: CAL_FAIL %b after %.3f us", CAL_FAIL, end_us);
   endtask
 
   task automatic failing_search(input int mode, input string name);
@@ -289,12 +424,15 @@ module sequencer_tb;
     phase_position = 0;
     phase_check = 1'b1;
 
-    // trim load skips the search
+    // trim load skips the search, and SHUTTER high at the release is no request
+    SHUTTER = 1'b1;
     #(CLOCK_NS / 4) RST_N = 1'b1;
     repeat (4) @(negedge CLK);
     count_unknown_outputs();
     check(CAL_DONE === 1'b1 && CAL_FAIL === 1'b0 && TRIM === 6'd32, "TRIM_WR at reset release");
     check(autozero_clocks == 0 && trials == 0, "search ran after TRIM_WR");
+    check_idle(10, "SHUTTER high at reset release");
+    SHUTTER = 1'b0;
     TRIM_WR = 1'b0;
     @(negedge CLK);
     TRIM_WR = 1'b1;
@@ -313,12 +451,30 @@ module sequencer_tb;
     trip_count_read(1'b0, 126, 703);
     trip_count_read(1'b1, 24, 152);
 
+    // shutters
+    run_shutter(1, NO_TRIP, NO_TRIP, "shutter");
+    run_shutter(1, NO_TRIP, NO_TRIP, "second shutter");
+    run_shutter(200, NO_TRIP, NO_TRIP, "SHUTTER held for 200 clocks");
+    run_shutter(1, 40, NO_TRIP, "SHUTTER again during a shutter");
+    run_shutter(1, SHUTTER_CLOCKS - 1, NO_TRIP, "SHUTTER again in the last clock of a shutter");
+    run_shutter(1, NO_TRIP, 30, "READ during a shutter");
+    trip_count_read(1'b0, 30, 250);
+
+    // shutter requests that a read drops
+    trip_count_read(1'b0, 24, 300, -1);
+    trip_count_read(1'b0, 24, 300, 400);
+    trip_count_read(1'b0, 24, 300, READ_CLOCKS - 1);
+    run_shutter(1, NO_TRIP, NO_TRIP, "shutter after the reads");
+
     // searches
-    search(1.00, 4);
-    search(0.85, 4);
-    search(1.15, 4);
-    search(0.93, 6);
-    search(0.75, 4);
+    search(1.00, 4, 6.0);
+    search(0.85, 4, 6.0);
+    search(1.15, 4, 6.0);
+    search(0.93, 6, 6.0);
+    search(0.75, 4, 6.0);
+    search(0.85, 5, 9.0);
+    search(1.15, 5, 7.0);
+    longest_search();
 
     // searches that must fail
     failing_search(STUCK_LOW, "stuck low");
