@@ -1,6 +1,9 @@
 .subckt pixel PD SN COL FB RST TX SEL VSSA
-* m_amp: 1.5u x 0.8u balances C_SN (about 4 fF) against 1/f area and g_m
-xamp drain SN VSSA VSSA sg13_hv_nmos w=1.5u l=0.8u
+* m_amp: the gate is most of C_SN, and the 1/f noise in electrons grows as
+* C_SN over the root of the gate area, so a small gate is the quieter one.
+* 1.2u x 0.7u gives C_SN near 4.3 fF, C_fb near 0.55 fF and A near 11 at
+* typical, and a hold time constant near 0.2 us at slow_cold.
+xamp drain SN VSSA VSSA sg13_hv_nmos w=1.2u l=0.7u
 * select: wide enough that its drop stays small at the column current
 xsel COL SEL drain VSSA sg13_hv_nmos w=1u l=0.45u
 * reset and transfer: minimum size for the least charge injection
