@@ -12,12 +12,16 @@ LOGIC_SOURCES := rtl/sequencer.sv rtl/cds_counter.sv
 all: logic synth test-logic
 
 # the project's own tests, then the whole sign-off
-test: logic synth test-measure signoff
+test: logic synth layout test-measure signoff
 
 test-measure:
 	tclsh tests/cds_noise.test.tcl
+	tclsh tests/power.test.tcl
 
-signoff: logic synth
+# every configuration, the column last because its decks run longest and fill the machine best alone
+signoff: logic synth layout
+	signoff run signoff/comparator_core.toml
+	$(MAKE) crossings
 	signoff run signoff/column.toml
 
 # design for d_cosim
@@ -44,15 +48,41 @@ build/logic/sequencer_gates_tb.vvp: tests/logic/sequencer_tb.sv build/synth/sequ
 	iverilog -g2012 -gno-specify -s sequencer_tb -o $@ $^ \
 	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-# gate netlists and the counter at transistor level
-synth: build/synth/sequencer.v build/synth/cds_counter.sp
+# gate netlists, and the sequencer and the counter at transistor level
+synth: build/synth/sequencer.v build/synth/sequencer.sp build/synth/cds_counter.sp
 
 build/synth/%.json build/synth/%.v: synth/synthesise.tcl $(LOGIC_SOURCES)
 	mkdir -p $(@D)
 	TOP=$* OUTPUT=build/synth/$* $(YOSYS) -q -l build/synth/$*.log -c synth/synthesise.tcl
 
-build/synth/cds_counter.sp: build/synth/cds_counter.json synth/netlist_to_spice.py
-	$(PYTHON) synth/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice cds_counter $@
+build/synth/sequencer.sp build/synth/cds_counter.sp: build/synth/%.sp: build/synth/%.json synth/netlist_to_spice.py
+	$(PYTHON) synth/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $* $@
 
 clean:
 	rm -rf build/logic build/synth
+
+# comparator core layout, and its picture for the documents
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-picture
+
+layout: build/layout/comparator_core.gds
+
+build/layout/comparator_core.gds: layout/comparator_core.tcl layout/rhigh_layers.py
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator_core.tcl > build/layout/magic.log 2>&1
+	$(LAYOUT_PYTHON) layout/rhigh_layers.py $@
+
+layout-picture: doc/comparator_core_layout.png
+
+doc/comparator_core_layout.png: build/layout/comparator_core.gds layout/plot_layout.py
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< $@
+
+# short benches at the crossings of the specification's ranges, and their table
+.PHONY: crossings
+
+crossings:
+	signoff run signoff/crossings.toml; status=$$?; \
+	tclsh doc/crossings_table.tcl crossings signoff/crossings.toml build/signoff/crossings/spec/values.csv doc/crossings.rst && exit $$status

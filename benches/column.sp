@@ -1,24 +1,23 @@
-whole column with its sequencer, dark and 200 e- reads at trim code 32
-* RST_N is released 1 us after the supplies, then come a dark read and a read
-* of 200 e-. The ramp's reference is still settling in the first read, which
-* the dark code hardly sees.
-.param release=1u first_read=1.5u read_period=15.8u transfer=4.96u
+whole column with its sequencer, a dark read, a read of 200 e- and a dark read at trim code 32
+* RST_N is released 1 us after the supplies, the shutter empties the
+* photodiode, then come a dark read, a read of 200 e- and a dark read.
+.param release=1u shutter=1.2u first_read=2.1u read_period=15.8u transfer=4.96u
 .include $ROOT/benches/column_bench.inc
 
 vdda vdda 0 {vdd}
 xpacket pdbench packet electrons=200 start={first_read + read_period + transfer}
 
 .control
-save v(col) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
-+ v(code1) v(code0)
+save v(col) v(comp_lv) v(ramp_rst_lv) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
++ v(code3) v(code2) v(code1) v(code0)
 * the operating point is skipped, because the ramp runs and several nodes
 * float while the controls are at their reset levels
-tran 1n 33.2u 0 10n uic
+tran 1n 49.5u 0 2n uic
 rusage totcputime
 
 * codes at the end of each read
-foreach k 0 1
-  let when = 1.5u + 15.8u * $k + 15.7u
+foreach k 0 1 2
+  let when = 2.1u + 15.8u * $k + 15.7u
   let code = 0
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
     meas tran level find v(code$bit) at=$&when
@@ -26,22 +25,36 @@ foreach k 0 1
   end
   let code_$k = code - 2048 * (code ge 1024)
 end
-let dark_code = code_0
-let signal_code = code_1 - code_0
-print dark_code signal_code
+let first_dark_code = code_0
+let dark_code = code_2
+let signal_code = code_1 - code_2
+let first_dark_shift = code_0 - code_2
+print first_dark_code dark_code signal_code first_dark_shift
 
-* settling of the dark read, with 40 ns for the sequencer's latency: COL's
-* movement over the 80 ns from AZ opening to the reset conversion, and over
-* the 300 ns before the signal conversion
-let start = 1.5u + 40n
-let az_open = start + 3.5u
-let reset_start = start + 3.58u
-let signal_early = start + 8.14u
-let signal_start = start + 8.44u
+* trip counts of both conversions of the first dark read, from the ramp's release to COMP_LV
+let read_start = 2.1u
+meas tran reset_release when v(ramp_rst_lv)=0.6 fall=1 td=$&read_start
+meas tran reset_trip when v(comp_lv)=0.6 rise=1 td=$&reset_release
+let signal_search = reset_release + 1.5u
+meas tran signal_release when v(ramp_rst_lv)=0.6 fall=1 td=$&signal_search
+meas tran signal_trip when v(comp_lv)=0.6 rise=1 td=$&signal_release
+let reset_trip_counts = (reset_trip - reset_release) / 10n
+let signal_trip_counts = (signal_trip - signal_release) / 10n
+print reset_trip_counts signal_trip_counts
+
+* settling of the last dark read: COL's movement over the 80 ns from AZ
+* opening to the reset conversion, and over the 300 ns before the signal
+* conversion
+let last_start = 2.1u + 2 * 15.8u
+meas tran last_reset when v(ramp_rst_lv)=0.6 fall=1 td=$&last_start
+let last_search = last_reset + 1.5u
+meas tran last_signal when v(ramp_rst_lv)=0.6 fall=1 td=$&last_search
+let az_open = last_reset - 80n
+let signal_early = last_signal - 300n
 meas tran col_az find v(col) at=$&az_open
-meas tran col_reset_start find v(col) at=$&reset_start
+meas tran col_reset_start find v(col) at=$&last_reset
 meas tran col_signal_early find v(col) at=$&signal_early
-meas tran col_signal_start find v(col) at=$&signal_start
+meas tran col_signal_start find v(col) at=$&last_signal
 let settle_az_uv = 1e6 * abs(col_az - col_reset_start)
 let settle_signal_uv = 1e6 * abs(col_signal_early - col_signal_start)
 print settle_az_uv settle_signal_uv

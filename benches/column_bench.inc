@@ -1,14 +1,19 @@
 * bench around the whole column: TRIM_WR is held at the release of RST_N, so
-* no search runs, and READ rises every read_period from first_read. The deck
-* sets the parameters, VDDA and the packet.
+* no search runs, one shutter empties the photodiode, and READ rises every
+* read_period from first_read. The deck sets the parameters, VDDA and the
+* packet.
 .include $ROOT/spice/logic_pins.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/photodiode.inc
 
 vddd vddd 0 {vddd}
 
-* clock, 100 MHz with 100 ps edges
-vclk clk_source 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+* clock, a 100 MHz sine from 500 Ohm that the sequencer's input squares at
+* half VDDD. A pulse source puts four breakpoints in every period, each
+* followed by a dozen short steps, which doubled the cost of a read. The
+* sine has none, so the deck caps the time step at 2 ns and every clock
+* edge lands within one step of its crossing.
+vclk clk_source 0 sin({vddd/2} {vddd/2} 100meg 0 0 -90)
 rclk clk_source clk 500
 
 * the divider first, then the sequencer
@@ -28,7 +33,9 @@ rtrim2 0 trim_in2 500
 rtrim1 0 trim_in1 500
 rtrim0 0 trim_in0 500
 
-* read requests
+* one shutter, then the read requests
+vshutter shutter_source 0 pwl(0 0 {shutter} 0 {shutter + 0.1n} {vddd} {shutter + 20n} {vddd} {shutter + 20.1n} 0)
+rshutter shutter_source shutter 500
 vread read_source 0 pulse(0 {vddd} {first_read} 100p 100p 20n {read_period})
 rread read_source read 500
 rstep 0 step 500
@@ -39,15 +46,15 @@ vcal_hi cal_hi_source 0 1.032
 xrcal_lo cal_lo_source cal_lo 0 rppd w=1u l=37u
 xrcal_hi cal_hi_source cal_hi 0 rppd w=1u l=37u
 
-* photodiode, released in the settle of the first read
+* photodiode, released before the shutter's transfer
 vpd pd pdbench 0
-xdiode pdbench sn photodiode settle={first_read + 3u} offset=0.9
+xdiode pdbench sn photodiode settle={shutter - 50n}
 
 xcolumn pd sn col ramp cal_lo cal_hi comp_lv rst_lv tx_lv sel_lv az_lv sel_col_lv sel_lo_lv sel_hi_lv
 + ramp_rst_lv ramp_start_lv ph1_lv ph2_lv trim5_lv trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv
 + vdda 0 vddd 0 column
 
-xlogic clk rst_n div_rst_n read step trim_wr trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
+xlogic clk rst_n div_rst_n read step shutter trim_wr trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + comp_lv rst_lv tx_lv sel_lv az_lv sel_col_lv sel_lo_lv sel_hi_lv ramp_rst_lv ramp_start_lv ph1_lv ph2_lv
 + trim5_lv trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

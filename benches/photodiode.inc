@@ -1,13 +1,11 @@
-* bench photodiode: PD follows the sense node's DC level plus offset, firmly
-* until settle and through 1 TOhm after it, so it keeps the charge that TX
-* spills back at turn-off and returns it at the next transfer, as a pinned
-* diode does. With no offset the dark offset reaches its steady state only
-* after two reads. Started 0.9 V above the sense node, the first transfer
-* leaves COL within 25 mV of its steady dark level at the four corners.
-.subckt photodiode PD SN settle=1u offset=0
+* bench photodiode: PD follows the sense node's DC level firmly until settle
+* and floats after it, so it keeps the charge that TX spills back at turn-off
+* and returns it at the next transfer, as a pinned diode does. Release it
+* before the first TX edge that the deck measures from. The 1 fS left after
+* settle matches gmin. A 1 pS hold leaked about 80 e- into PD over a read.
+.subckt photodiode PD SN settle=1u
 etrack track 0 SN 0 1
-vshift track shifted {offset}
-bhold shifted PD i=(v(shifted) - v(PD)) * (time < settle ? 1e-6 : 1e-12)
+bhold track PD i=(v(track) - v(PD)) * (time < settle ? 1e-6 : 1e-15)
 .ends
 
 * a packet: a sink draws exactly electrons*q out of the sense node through TX

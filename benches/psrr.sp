@@ -1,13 +1,14 @@
 whole column on a rippled 3.3 V supply, dark reads and a read of 200 e-
-* RST_N is released 1 us after the supplies. Reads start every 17.5 us: a
-* dark read, two dark reads on 10 mV of 100 kHz ripple, and a read of 200 e-.
-* 17.5 us is 1.75 ripple periods, so the rippled reads start at 0 and 270
-* degrees, a quadrature pair.
-.param release=1u first_read=1.5u read_period=17.5u transfer=4.96u
+* RST_N is released 1 us after the supplies and the shutter empties the
+* photodiode. Reads start every 17.5 us: a steady dark read, two dark reads
+* on 10 mV of 100 kHz ripple, and a read of 200 e-. 17.5 us is 1.75 ripple
+* periods, so the rippled reads start at 0 and 270 degrees, a quadrature
+* pair.
+.param release=1u shutter=1.2u first_read=2.1u read_period=17.5u transfer=4.96u ripple_mv=10
 .param ripple_start={first_read + read_period} ripple_end={first_read + 3*read_period}
 .include $ROOT/benches/column_bench.inc
 
-bvdda vdda 0 v={vdd} + ((time > {ripple_start}) && (time < {ripple_end}) ? 0.01 * sin(2 * pi * 1e5 * (time - {ripple_start})) : 0)
+bvdda vdda 0 v={vdd} + ((time > {ripple_start}) && (time < {ripple_end}) ? 1e-3 * {ripple_mv} * sin(2 * pi * 1e5 * (time - {ripple_start})) : 0)
 xpacket pdbench packet electrons=200 start={first_read + 3*read_period + transfer}
 
 .control
@@ -15,12 +16,12 @@ save v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(
 + v(code0)
 * the operating point is skipped, because the ramp runs and several nodes
 * float while the controls are at their reset levels
-tran 1n 71.5u 0 10n uic
+tran 1n 72.1u 0 2n uic
 rusage totcputime
 
 * codes at the end of each read
 foreach k 0 1 2 3
-  let when = 1.5u + 17.5u * $k + 15.7u
+  let when = 2.1u + 17.5u * $k + 15.7u
   let code = 0
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
     meas tran level find v(code$bit) at=$&when

@@ -4,10 +4,14 @@ vdda vdda 0 pwl(0 0 1u {vdd})
 xbias vbn vbp vdda 0 bias
 xramp ramp rst start ph1 ph2 trim0 trim1 trim2 trim3 trim4 trim5 vbn vbp vdda 0 ramp
 
-* comparator input capacitor and preamp input in hold, standing in for comparator_core until it is done
-xcin ramp cin cap_cmim w=14.1u l=14.1u
-xcpre cin 0 cap_cmim w=5.7u l=5.7u
-rcin cin 0 1g
+* comparator_core on the ramp, auto-zeroed until 5.5 us and in hold from then on
+xcore col 0 0 ramp sel 0 0 az outp outn vbn vbp vdda 0 comparator_core
+vcol colsrc 0 0.9
+rcol colsrc col 1k
+vsel selsrc 0 {vdd}
+rsel selsrc sel 1k
+vaz azsrc 0 pwl(0 {vdd} 5.5u {vdd} 5.501u 0)
+raz azsrc az 1k
 
 * ramp clock, clk/8 in two non-overlapping phases
 vph1 ph1src 0 pulse(0 {vdd} 2n 1n 1n 34n 80n)
@@ -21,8 +25,8 @@ rstart startsrc start 1k
 
 * The two reset sources are in series. The trial source stays high after its six pulses, and the sweep
 * source pulls the sum low for each ramp of the sweep.
-* six trials at code 63, the largest excursion, from 8 us, 16 clocks of reset and 180 of ramp each
-vtrial trialsrc 0 pulse({vdd} 0 8.16u 1n 1n 1.799u 1.96u 6)
+* six trials at code 63, the largest excursion, from 8 us, 8 clocks of reset and 184 of ramp each
+vtrial trialsrc 0 pulse({vdd} 0 8.08u 1n 1n 1.839u 1.92u 6)
 * then 64 slots from 19.76 us, 8 clocks of reset and 48 of ramp each, short to keep the run near 3 CPU minutes
 vsweep rstsrc trialsrc pulse(0 {-vdd} 19.84u 1n 1n 0.479u 0.56u)
 rrst rstsrc rst 1k
@@ -50,10 +54,20 @@ meas tran level_start find v(ramp) at=7.999u
 let start_step_mv = 1e3 * (level_az - level_start)
 echo "start_step_mv = $&start_step_mv"
 
+* kick of the reset switch at the first release, from the level held before it and the ramp
+* extrapolated back from 100 and 300 ns after it
+meas tran held find v(ramp) at=8.079u
+meas tran early find v(ramp) at=8.18u
+meas tran late find v(ramp) at=8.38u
+let kick_mv = 1e3 * (held - (early - (late - early) / 2))
+echo "kick_mv = $&kick_mv"
+let pedestal_kick_mv = start_step_mv + kick_mv
+echo "pedestal_kick_mv = $&pedestal_kick_mv"
+
 * start levels, taken 1 ns before each release
 let trial = 1
 while trial <= 6
-  let t_release = 8.159e-6 + (trial - 1) * 1.96e-6
+  let t_release = 8.079e-6 + (trial - 1) * 1.92e-6
   meas tran level find v(ramp) at=$&t_release
   let start_error = 1e6 * abs(level - level_start)
   echo "start_error_uv_$&trial = $&start_error"

@@ -14,10 +14,15 @@ rtrim5 highsrc trim5 1k
 vlow lowsrc 0 0
 rtrim0 lowsrc trim0 1k
 
-* comparator input capacitor and preamp input in hold, standing in for comparator_core until it is done
-xcin ramp cin cap_cmim w=14.1u l=14.1u
-xcpre cin 0 cap_cmim w=5.7u l=5.7u
-rcin cin 0 1g
+* comparator_core on the ramp in hold, its gates held at their level through 1 TOhm so that the
+* operating point has a DC path
+xcomparator col 0 0 ramp sel 0 0 0 outp outn vbn vbp vdda 0 comparator_core
+vcol colsrc 0 0.9
+rcol colsrc col 1k
+rsel highsrc sel 1k
+vgate gate 0 1
+rgatep gate xcomparator.gatep 1t noisy=0
+rgaten gate xcomparator.gaten 1t noisy=0
 
 * The switched-capacitor resistor is represented by its mean conductance 2*C_S*f_S, because each of its two
 * halves takes C_S*V(sum) from the summing node once per clk/8 period. This holds well below the clock, and the

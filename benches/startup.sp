@@ -3,10 +3,13 @@ vdda vdda 0 pwl(0 0 1u {vdd})
 xbias vbn vbp vdda 0 bias
 xramp ramp rst start ph1 ph2 trim0 trim1 trim2 trim3 trim4 trim5 vbn vbp vdda 0 ramp
 
-* comparator input capacitor and preamp input in hold, standing in for comparator_core until it is done
-xcin ramp cin cap_cmim w=14.1u l=14.1u
-xcpre cin 0 cap_cmim w=5.7u l=5.7u
-rcin cin 0 1g
+* comparator_core on the ramp, auto-zeroed until 5 us and in hold from then on
+xcomparator col 0 0 ramp sel 0 0 az outp outn vbn vbp vdda 0 comparator_core
+vcol colsrc 0 0.9
+rcol colsrc col 1k
+rsel startsrc sel 1k
+vaz azsrc 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+raz azsrc az 1k
 
 * The clock runs from the start. Its sources and the control levels swing to the final supply at once, so they
 * stand above VDDA during its rise, where the level shifters would follow VDDA.

@@ -1,7 +1,7 @@
 daylight-column datasheet
 =========================
 
-daylight-column is one readout column of a low-light CMOS image sensor on IHP SG13G2. An amplifying 4T pixel with feedback reset drives a column line loaded by an rhigh resistor. A single-slope converter with digital CDS converts the reset and signal levels, and its ramp is trimmed at start-up against a 32 mV reference step. All figures in this datasheet come from the schematic with estimated wire loads. No block is drawn yet.
+daylight-column is one readout column of a low-light CMOS image sensor on IHP SG13G2. An amplifying 4T pixel with feedback reset drives a column line loaded by an rhigh resistor. A single-slope converter with digital CDS converts the reset and signal levels, and its ramp is trimmed at start-up against a 32 mV reference step. The comparator core is drawn in Magic, and every deck that contains it simulates its extraction. The other blocks are simulated from their schematics with estimated wire loads.
 
 Ports
 -----
@@ -45,6 +45,10 @@ Ports
      - input
      - 1.2 V
      - READ starts one row read; with STEP high the read converts CAL_LO and then CAL_HI; both are ignored until CAL_DONE
+   * - SHUTTER
+     - input
+     - 1.2 V
+     - a rising edge while the sequencer is idle starts a shutter, which empties the photodiode and starts the exposure; ignored until CAL_DONE
    * - TRIM_WR, TRIM_IN[5:0]
      - input
      - 1.2 V
@@ -61,7 +65,7 @@ Ports
 Operation
 ---------
 
-A read takes 1568 clocks (15.68 us). The pixel is reset through its feedback switch, the comparator is auto-zeroed on the reset level, and both conversions start from V_START, 6 mV (24 counts) below the auto-zero level. The counter counts down in the reset conversion and up in the signal conversion, so CODE is the signal count less the reset count. A trip counts only as a rising edge of the synchronised comparator output after it was seen low.
+A read takes 1568 clocks (15.68 us). The pixel is reset through its feedback switch, the comparator is auto-zeroed on the reset level, and both conversions start from V_START, about 8 mV (32 counts) below the auto-zero level once the reset switch has opened. The counter counts down in the reset conversion and up in the signal conversion, so CODE is the signal count less the reset count. A trip counts only as a rising edge of the synchronised comparator output after it was seen low.
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +165,116 @@ A step read uses the same table without RST and TX, with SEL_LO in place of SEL_
 
 TX swings from VSSA to a transfer-gate rail at 0.55 VDDA (tx_rail). A 3.3 V gate over a sense node near 0.9 V would hold enough channel charge to move the dark level by more than 100 mV.
 
+Electronic shutter
+------------------
+
+A shutter empties the photodiode and starts its exposure, which the transfer phase of the next read ends. SEL, RST and TX rise together, so the charge of the photodiode flows into the sense node while the reset loop, closed through the column, holds the sense node at its reset level. TX stays high for as long as the transfer phase of a read. It falls first, and SEL and RST stay high for 20 more clocks, so the sense node is reset again after TX opens. The exposure starts when TX falls. A shutter takes 78 clocks (0.78 us), after which the sequencer is idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - SEL
+     - RST
+     - TX
+     - AZ
+     - SEL_COL, SEL_LO, SEL_HI
+     - RAMP_RST
+     - RAMP_START
+     - Counter
+   * - transfer
+     - 58
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - hold
+   * - reset
+     - 20
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - hold
+
+During a shutter the ramp is held at its auto-zero level as in idle. The counter, CODE and CODE_VALID keep the result of the last read.
+
+A shutter starts on a clock at which SHUTTER is high after it was low on the clock before, the sequencer is idle and CAL_DONE is set. SHUTTER held high therefore gives one shutter, and a new shutter needs a new rising edge. READ, in contrast, starts a read on every idle clock at which it is high. The sequencer handles the other cases as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - READ and a rising edge of SHUTTER on the same clock
+     - The read starts and the shutter request is dropped. The transfer of that read empties the photodiode as well, so the next exposure starts at the end of its transfer phase.
+   * - rising edge of SHUTTER during a read or a shutter
+     - ignored, and not kept for later
+   * - rising edge of SHUTTER before CAL_DONE, or SHUTTER high at the release of RST_N
+     - ignored, and not kept for later
+   * - READ during a shutter
+     - ignored
+
+In an array the shutter of one row and the read of another row share the column, so each row time holds one read and one shutter of 78 clocks.
+
 Calibration
 -----------
 
-The release of RST_N starts a six-trial binary search of the ramp trim, MSB first, which drives the step between CAL_LO and CAL_HI toward 128 counts. The sequencer's Icarus bench ends the search 10.15 us after the release of RST_N, within the 12 us of the specification. The worst case allowed by the 64-clock first-trip limit is 13.0 us, which the bench does not reach. The trim spans 0.68 to 1.31 of the code-32 slope at every corner (ramp bench).
+The release of RST_N starts a six-trial binary search of the ramp trim, MSB first, which drives the step between CAL_LO and CAL_HI toward 128 counts. The comparator is first auto-zeroed on CAL_LO with the ramp at its auto-zero level. Each trial then sets its trial code, resets the ramp to V_START, and starts it. The first trip on CAL_LO starts the counter and switches the comparator's input to CAL_HI. The trial ends at the second trip or at count 128, whichever comes first. A trial without a second trip before count 127 keeps its bit. CAL_DONE is set at the end of the search, and TRIM holds the searched code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clocks
+   * - reset synchroniser and start
+     - 3
+   * - auto-zero on CAL_LO
+     - 30
+   * - trial reset of the ramp
+     - 8
+   * - first trip on CAL_LO, counted from the ramp's start
+     - 8 to 56
+   * - step on CAL_HI
+     - up to 128
+   * - end of the search
+     - 4
+
+A first trip earlier than the eighth clock means that the ramp started at or above CAL_LO, and no first trip within 56 clocks means that the comparator or the ramp does not work. Either case sets CAL_FAIL and ends the search. The ramp starts 7 to 9 mV below CAL_LO, so at the slowest slope that a search meets (about 212 uV per clock) the first trip comes about 50 clocks after the ramp's start, comparator lag and synchroniser included.
+
+The longest search that does not fail takes 3 + 30 + 6 x (8 + 56 + 128) + 4 = 1189 clocks. In the sequencer's Icarus bench, with every first trip at the 56th clock and no second trip in any trial, CAL_DONE rises 11.89 us after the release of RST_N, within the 12 us of the specification. Searches with a modelled comparator at untrimmed slopes of 0.75 to 1.15 of the target, with the ramp starting 6 to 9 mV below CAL_LO, end 9.96 to 11.10 us after the release and find the expected trim code. These figures come from the RTL in Icarus. The same bench passes on the synthesised gate netlist in zero-delay simulation. The trim spans 0.68 to 1.31 of the code-32 slope at every corner (ramp bench).
+
+Comparator core layout
+----------------------
+
+The comparator core is drawn by layout/comparator_core.tcl, a Magic script that places the kit's device generators and wires them. The block is mirrored about its vertical axis. The input pair is interdigitated between dummies with the two tail halves on either side, the input capacitors sit side by side with equal surroundings, and the output loads, output capacitors and auto-zero switches are mirrored. One n-well tap on VDDA and two substrate taps on VSSA tie the wells. The core measures 37.1 by 63.9 um (2370.7 um2) and passes the kit's DRC and LVS in ``signoff run signoff/comparator_core.toml``. Its wiring adds 140 fF, most of it coupling between the input lines.
+
+.. image:: comparator_core_layout.png
+
+The preamp's output time constant after auto-zero, from the extracted layout in the core_tau bench, is at most 50 ns at every corner (comparator_core configuration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typ
+     - slow
+     - fast
+     - slow_cold
+     - Netlist
+   * - preamp output time constant (ns)
+     - 32.0
+     - 38.8
+     - 24.7
+     - 47.8
+     - extracted
 
 Characteristics
 ---------------

@@ -47,3 +47,35 @@ First read of a deck is off its steady dark level
 -------------------------------------------------
 
 The bench photodiode keeps the charge that TX spills back, so the dark level of a read depends on the reads before it. Started at the sense node's level, the photodiode moved the first read's COL by 150 to 300 mV. Started 0.9 V above it, the first read lands within 25 mV of the steady dark level at the four corners in the cg deck. In the whole column the first read still differs from the second by about 50 counts at typical, so the code of 200 e- is 67 counts instead of about 116, and 7 counts at slow. The function row at slow and the supply-ripple row stay open on this. A shutter phase that pulses TX with RST before the first read, or two leading reads in each deck, would remove it. The first costs a sequencer change, the second about 20 CPU minutes a corner.
+
+Clock breakpoints set the cost of a read
+----------------------------------------
+
+A pulse clock with 100 ps edges puts four breakpoints in every period. After each breakpoint ngspice restarts from a step of a tenth of the distance to the next one, so every clock edge cost about 14 time points, 28 of the 35 points in a clock period. The bench clock is now a 100 MHz sine from a 500 Ohm source, which has no breakpoints, and the whole-column decks cap the time step at 2 ns. The sequencer's input bridge squares it at half VDDD, so each clock edge lands within one time step of its crossing. A 3 us stretch of the start of a read took 4757 time points instead of 10488 and half the CPU time. The remaining points follow the digital events at every clock edge and the edges of PH1 and PH2.
+
+Ramp's held level did not follow the supply
+-------------------------------------------
+
+The supply-ripple error was 27 to 42 e- in steady state, because the ramp's held reset level followed VDDA by 0.15 while the column in hold followed it by 0.28 to 0.38 and the running ramp by 0.40. An AC run of the pixel, the comparator and the ramp in reset at 100 kHz measured these gains. The reset taps now hang from two pmos diodes below VDDA instead of from a divider across the whole supply, so they sit near 0.45 V and follow VDDA by about 0.3 (0.29 to 0.31 over the corners). The ramp capacitor's split moved from 0.8 pF to 0.54 pF towards VDDA, so the running ramp follows by about 0.3 as well.
+
+With the whole column started from zero, the diode stack's node at first stopped the transient with a time step too small, because nothing slowed it down. A 10 fF wire load on each of its two nodes mended it.
+
+Reset switch kicked the ramp
+----------------------------
+
+The ramp's 8 um reset switch dropped the ramp by 7 to 17 mV when RAMP_RST opened, on top of the 6 mV pedestal. The reset trip then landed near count 123 of 128 at slow, and at slow a calibration trial's first trip came after the 64-clock limit. The switch is now 2 um wide, which gives a kick of 2.8 mV at typical (ramp bench), and the taps are 5 mV apart, so the ramp starts about 8 mV below V_AZ.
+
+Photodiode hold leaked into the photodiode
+------------------------------------------
+
+The bench photodiode floated through 1 TOhm after its release. With the photodiode near 0 V after TX's spill and the sense node near 0.9 V, that resistor carried about 0.8 pA, some 80 e- in a read, which made the whole column's dark signal about -13 mV and pushed the signal trip ahead of the ramp's start. The conductance after the release is now 1 fS, the same as gmin.
+
+Charge tolerance let the spilled charge wander
+----------------------------------------------
+
+With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the charge that TX spills onto the photodiode, and with it the dark level, changed by up to 100 e- from read to read at the fast corners in the cg deck. The cg deck and the whole-column decks set chgtol to 1e-18.
+
+Sense-node gate too large for the noise at the crossings
+--------------------------------------------------------
+
+At ss transistors with bcs passives and at ff, both at 2.97 V and 85 C, the noise deck gave 3.15 and 3.11 e-, over the 3.0 e- of the specification. M_AMP's gate is most of the sense node's capacitance, and its 1/f noise in electrons grows as that capacitance over the root of the gate area, so a smaller gate is quieter. M_AMP went from 1.5 by 0.8 um to 1.2 by 0.7 um, which gives 2.79 e- at the worst crossing and raises the conversion gain by about 21 %.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and its findings R1 to R13 were fixed in the plan. A second reading of the plan and the specification added the cases C1 and C2. The table gives each failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fix yet, the entry says so and why.
+The plan was reviewed before design work started, and its findings R1 to R13 were fixed in the plan. A second reading of the plan and the specification added the cases C1 and C2. A review of the first whole-column circuit found D1 to D11, and a review of the plan as revised after it found S1 to S4. The table gives each failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fix yet, the entry says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,78 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - serious
      - The signal window is 704 counts.
      - The sequencer bench checks the window. The INL sweep through the sequencer with a dark offset of 128 counts needs the model, which is not written yet.
+   * - D1
+     - A whole-column read cost about 10 CPU minutes, most of its time points set by the four breakpoints of every period of the 100 MHz pulse clock, so CI needed about 100 minutes on a 2-core machine.
+     - serious
+     - The bench clock is a sine from 500 Ohm that the sequencer's input squares, with the time step capped at 2 ns, and every deck starts with a shutter instead of leading reads. A 3 us stretch took 4757 time points instead of 10488. The budget of 30 minutes and 150 CPU minutes is not reached (README.md, Run times).
+     - The first 3 us of a read with either clock, run alone. The README records the CPU time of the whole-column decks in the clean-clone run.
+   * - D2
+     - The bench photodiode sat 0.9 V below the sense node, so the first read's dark code was 14 to 112 counts off the steady one, which failed the function row at slow and the supply-ripple row.
+     - serious
+     - The bench photodiode follows the sense node until its release before the shutter, and the sequencer's SHUTTER empties it through the sense node before the first read. Its hold after release is 1 fS, because 1 pS leaked about 80 e- in a read.
+     - The column deck prints the first dark read's code less that of a later dark read (first_dark_shift) at every corner.
+   * - D3
+     - The ramp's held reset level followed VDDA by 0.13 to 0.15 while the column followed it by 0.27 to 0.37 and the running ramp by 0.40, which left 27 to 42 e- of ripple error.
+     - serious
+     - The reset taps hang from two pmos diodes below VDDA and follow it by 0.29 to 0.31, and the ramp capacitor's split puts about 0.3 of it on the running ramp.
+     - An AC run of the pixel, comparator and ramp in reset at 100 kHz at the four corners. The supply-ripple deck at every corner, against a steady unrippled dark read.
+   * - D4
+     - The ramp dropped 7 to 17 mV when RAMP_RST opened, so the reset trip landed at count 123 to 127 of 128 at slow.
+     - serious
+     - The reset switch is 2 um wide instead of 8 um, and the taps are 5 mV apart, so the ramp starts about 8 mV below V_AZ.
+     - The ramp bench prints the kick and the pedestal with the kick at every corner. The column deck prints the trip counts of both conversions of the first dark read.
+   * - D5
+     - Noise was 3.03 to 3.15 e- at three crossings of the specification's ranges.
+     - serious
+     - M_AMP is 1.2 by 0.7 um instead of 1.5 by 0.8 um.
+     - The crossings configuration runs the noise deck at those crossings (doc/crossings.rst).
+   * - D6
+     - The whole-column decks used a relative tolerance of 2e-3, and no run showed the codes converged.
+     - serious
+     - The decks also set chgtol to 1e-18, because the default let the photodiode's spilled charge wander by up to 100 e-.
+     - The comparison of the column deck at reltol 1e-4 with the deck's own tolerance is not run yet, because each run of the deck costs about 40 CPU minutes. It is listed in signoff/pending.
+   * - D7
+     - The sequencer bench measured the search from 1.01 us after the release of RST_N, and the worst case allowed 13.01 us.
+     - serious
+     - The bench measures from the release and drives the worst case. A trial reset of 8 clocks, a first-trip limit of 56 clocks and a 4-clock end bound the search to 1189 clocks (11.89 us).
+     - The sequencer bench (search_time row).
+   * - D8
+     - The ramp, startup and ramp_loop benches loaded the ramp with capacitors in place of comparator_core.
+     - minor
+     - The three benches load the ramp with comparator_core, which is the extracted layout.
+     - The ramp, startup and ramp_loop benches at every corner.
+   * - D9
+     - The power figure left out the sequencer, about 40 of whose 52 flip-flops ran on every clock.
+     - serious
+     - The power command adds the sequencer's energy per clock from its gate netlist at transistor level. The state and control registers are clocked only when the state changes.
+     - The power command at typical, and the tests of its arithmetic (tests/power.test.tcl).
+   * - D10
+     - The cg deck counted the transferred charge from the bench source on PD, which equals the packet whatever reaches the sense node.
+     - minor
+     - The deck compares the packet's column swing with that of a known 100 e- drawn straight out of the sense node.
+     - The cg deck prints transferred_e. The short_load_resistor fault fails the conversion-gain row.
+   * - D11
+     - At fast COL moved 139 to 149 uV over the last 300 ns before a signal conversion.
+     - minor
+     - Not mended. The column deck prints COL's movement over the 80 ns before the reset conversion and the 300 ns before the signal conversion of its last dark read at every corner.
+     - The column deck (settle_az_uv, settle_signal_uv).
+   * - S1
+     - The ramp's kick put the first trip of a trial past the 64-clock limit at slow, so CAL_FAIL ended the search.
+     - serious
+     - The kick is cut (D4), and the ramp starts about 8 mV below CAL_LO, so a first trip lands near count 40 at the slowest slope of a search, inside the limit of 56 clocks.
+     - The ramp bench prints the pedestal with the kick. The sequencer bench covers a first trip at the 56th clock. The full search on transistors is not run yet.
+   * - S2
+     - Pedestal, kick and lag put the dark reset trip at count 99 to 101 of 128.
+     - serious
+     - As D4.
+     - The column deck prints the reset trip count of the first dark read at every corner.
+   * - S3
+     - Six to eight reads a corner at 6 CPU minutes did not fit CI's budget.
+     - serious
+     - A shutter replaces the leading reads, and the clock has no breakpoints (D1). The column deck has four reads and the supply-ripple deck four.
+     - README.md records the wall time and CPU time of the clean-clone run.
+   * - S4
+     - A shutter before the first read would act on a photodiode that the bench still held.
+     - serious
+     - The bench photodiode is released 50 ns before the shutter request.
+     - The column deck's first_dark_shift at every corner.

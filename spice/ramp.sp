@@ -17,11 +17,20 @@ xwplateb plateb VSSA cparasitic c=2f
 .ends ramp_sc_resistor
 
 .subckt ramp_core RAMP RAMP_RST RAMP_START TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBN VBP VDDA VSSA SUM SENSE
-* supply divider, 1 MOhm in all, k = 0.4 at vref, reset taps 6 mV apart
+* supply divider, 1 MOhm in all, k = 0.4 at vref
 xr1 VDDA vref VSSA rppd w=0.5u l=1150u
-xr2 vref tap_az VSSA rppd w=0.5u l=505u
-xr3 tap_az tap_start VSSA rppd w=0.5u l=3.5u
-xr4 tap_start VSSA VSSA rppd w=0.5u l=258u
+xr2 vref VSSA VSSA rppd w=0.5u l=766.5u
+
+* The reset taps hang from two pmos diodes below VDDA, so that they follow the supply by about 0.3,
+* as the column in hold and the running ramp do, while sitting near 0.45 V. The taps are 5 mV apart,
+* which with the reset switch's kick puts the ramp about 8 mV below V_AZ at its release.
+xdrop1 drop1 drop1 VDDA drop1 sg13_hv_pmos w=4u l=4u
+xdrop2 top top drop1 top sg13_hv_pmos w=4u l=4u
+xr3 top tap_az VSSA rppd w=0.5u l=700u
+xr4 tap_az tap_start VSSA rppd w=0.5u l=2.5u
+xr5 tap_start VSSA VSSA rppd w=0.5u l=320u
+xwdrop1 drop1 VDDA cparasitic c=10f
+xwtop top VDDA cparasitic c=10f
 * filters against clock feedthrough and reset kicks
 xcref vref VSSA cap_cmim w=18u l=18u
 xcaz tap_az VSSA cap_cmim w=26u l=26u
@@ -107,9 +116,9 @@ xsplitramp RAMP vc split VDDA sg13_hv_pmos w=1u l=4u
 xsplitdump dump vc split VDDA sg13_hv_pmos w=31u l=4u ng=31
 xparkdump dump vc parked VDDA sg13_hv_pmos w=32u l=4u ng=32
 
-* ramp capacitor, 0.8 pF to VDDA for the column's supply gain, to be tuned from the supply-ripple run
-xcrampa RAMP VDDA cap_cmim w=22.9u l=22.9u
-xcramps RAMP VSSA cap_cmim w=28.1u l=28.1u
+* ramp capacitor, split so that the running ramp follows VDDA by about 0.3, as the column does in hold
+xcrampa RAMP VDDA cap_cmim w=18.9u l=18.9u
+xcramps RAMP VSSA cap_cmim w=30.9u l=30.9u
 xwramp RAMP VSSA cparasitic c=15f
 
 * reset level select
@@ -128,7 +137,8 @@ xfollowm followbias followbias VDDA VDDA sg13_hv_pmos w=4u l=4u
 xcfollowbias followbias VDDA cap_cmim w=10u l=10u
 xfollowb level followbias VDDA VDDA sg13_hv_pmos w=40u l=4u
 xwlevel level VSSA cparasitic c=10f
-xreset RAMP RAMP_RST level VSSA sg13_hv_nmos w=8u l=0.45u
+* 2 um keeps the switch's kick on the ramp near 3 mV and its resistance under 4 kOhm
+xreset RAMP RAMP_RST level VSSA sg13_hv_nmos w=2u l=0.45u
 
 * dump node near the ramp's level, kept off the follower so that the reset level does not move with the dump current
 * nmos diode sinks the dump current, about 2 uA
