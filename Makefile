@@ -18,11 +18,16 @@ test-measure:
 	tclsh tests/cds_noise.test.tcl
 	tclsh tests/power.test.tcl
 
-# every configuration, the column last because its decks run longest and fill the machine best alone
+# every configuration. The crossings run beside the column, whose long decks leave cores idle, and their
+# report follows the column's.
 signoff: logic synth layout
 	signoff run signoff/comparator_core.toml
-	$(MAKE) crossings
-	signoff run signoff/column.toml
+	mkdir -p build
+	$(MAKE) -s crossings > build/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/column.toml; status=$$?; \
+	wait $$crossings || status=1; \
+	cat build/crossings.log; \
+	exit $$status
 
 # design for d_cosim
 logic: build/logic/column_logic.vvp

@@ -4,7 +4,8 @@ whole column with its sequencer, a dark read, a read of 200 e- and a dark read a
 .param release=1u shutter=1.2u first_read=2.1u read_period=15.8u transfer=4.96u
 .include $ROOT/benches/column_bench.inc
 
-vdda vdda 0 {vdd}
+* supplies rise in 100 ns, because a step stopped the start at slow
+vdda vdda 0 pwl(0 0 100n {vdd})
 xpacket pdbench packet electrons=200 start={first_read + read_period + transfer}
 
 .control

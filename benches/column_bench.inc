@@ -6,7 +6,7 @@
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/photodiode.inc
 
-vddd vddd 0 {vddd}
+vddd vddd 0 pwl(0 0 100n {vddd})
 
 * clock, a 100 MHz sine from 500 Ohm that the sequencer's input squares at
 * half VDDD. A pulse source puts four breakpoints in every period, each

@@ -8,7 +8,8 @@ whole column on a rippled 3.3 V supply, dark reads and a read of 200 e-
 .param ripple_start={first_read + read_period} ripple_end={first_read + 3*read_period}
 .include $ROOT/benches/column_bench.inc
 
-bvdda vdda 0 v={vdd} + ((time > {ripple_start}) && (time < {ripple_end}) ? 1e-3 * {ripple_mv} * sin(2 * pi * 1e5 * (time - {ripple_start})) : 0)
+* supplies rise in 100 ns, because a step stopped the start at slow
+bvdda vdda 0 v={vdd} * min(time / 100n, 1) + ((time > {ripple_start}) && (time < {ripple_end}) ? 1e-3 * {ripple_mv} * sin(2 * pi * 1e5 * (time - {ripple_start})) : 0)
 xpacket pdbench packet electrons=200 start={first_read + 3*read_period + transfer}
 
 .control
