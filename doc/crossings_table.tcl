@@ -94,6 +94,7 @@ proc read_values {path corner_names row_names} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }
     set values {}
+    set samples {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -102,21 +103,47 @@ proc read_values {path corner_names row_names} {
             error "$path:$number: expected five fields"
         }
         lassign $fields row where value unit netlist
+
+        # a mismatch sample counts at its corner, and the worst one is kept below
+        set sample ""
+        regexp {^(\S+) sample (\d+)$} $where -> where sample
         if {$row ni $row_names || $where ni $corner_names} {
             error "$path:$number: unknown row or corner '$row' '$where'"
         }
         if {![string is double -strict $value]} {
             error "$path:$number: '$value' is not a number"
         }
-        if {[dict exists $values $row $where]} {
+        if {$sample eq "" && [dict exists $values $row $where]} {
             error "$path:$number: a second value of $row at $where"
         }
+        dict lappend samples $row,$where [list $value $netlist]
         dict set values $row $where [list $value $netlist]
     }
     if {![dict size $values]} {
         error "$path: no values"
     }
-    return $values
+    return [list $values $samples]
+}
+
+# the sample nearest to a limit, or past it
+proc worst_sample {row pairs} {
+    set worst ""
+    foreach pair $pairs {
+        set value [lindex $pair 0]
+        set margins {}
+        if {[dict exists $row min]} {
+            lappend margins [expr {$value - [dict get $row min]}]
+        }
+        if {[dict exists $row max]} {
+            lappend margins [expr {[dict get $row max] - $value}]
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$worst eq "" || $margin < $least} {
+            set worst $pair
+            set least $margin
+        }
+    }
+    return $worst
 }
 
 proc limit_text {row} {
@@ -141,7 +168,15 @@ proc write_page {table config values_path output} {
     lassign [read_config $config] corners rows
     set corner_names [lmap corner $corners {dict get $corner name}]
     set row_names [lmap row $rows {dict get $row name}]
-    set values [read_values $values_path $corner_names $row_names]
+    lassign [read_values $values_path $corner_names $row_names] values samples
+    foreach row $rows {
+        set name [dict get $row name]
+        foreach where $corner_names {
+            if {[dict exists $samples $name,$where] && [llength [dict get $samples $name,$where]] > 1} {
+                dict set values $name $where [worst_sample $row [dict get $samples $name,$where]]
+            }
+        }
+    }
 
     # every netlist kind that made a figure
     set kinds {}

@@ -276,8 +276,9 @@ The preamp's output time constant after auto-zero, from the extracted layout in 
      - 47.8
      - extracted
 
-Characteristics
----------------
+.. include:: characteristics.rst
+
+The decks also print figures that no row of the specification judges. The table gives them from the same run, on the schematic with the extracted comparator core. The trip counts are those of the first dark read after the shutter, and COL's movement is that of the last dark read.
 
 .. list-table::
    :header-rows: 1
@@ -288,97 +289,55 @@ Characteristics
      - fast
      - slow_cold
      - Bench
-   * - conversion gain (uV/e-)
-     - 146.6
-     - 133.9
-     - 159.1
-     - 163.3
-     - cg
-   * - readout noise with quantization (e- rms)
-     - 2.51
-     - 2.74
-     - 2.38
-     - 2.13
-     - noise
-   * - analog readout noise (e- rms)
-     - 2.41
-     - 2.64
-     - 2.28
-     - 2.03
-     - noise
-   * - dark code, first read (LSB)
-     - 53
-     - 127
-     - 15
-     - 97
-     - column
-   * - code of 200 e- less the dark code (LSB)
-     - 67
-     - 7
-     - 100
-     - 53
-     - column
-   * - COL movement before the signal conversion (uV)
-     - 73
-     - 36
-     - 139
-     - 42
-     - column
-   * - supply-ripple error, 10 mV at 100 kHz (e-)
-     - 240
-     - 12351
-     - 113
-     - 496
-     - psrr
-   * - ramp slope at trim code 32 (mV/us)
-     - 25.09
-     - 22.46
-     - 27.88
-     - 22.43
+   * - pedestal, V_AZ less V_START (mV)
+     - 5.15
+     - 4.55
+     - 5.98
+     - 4.11
      - ramp
-   * - slope at code 0 over code 32
-     - 0.676
-     - 0.677
-     - 0.676
-     - 0.676
+   * - kick of the reset switch (mV)
+     - 2.75
+     - 1.87
+     - 3.93
+     - 1.85
      - ramp
-   * - slope at code 63 over code 32
-     - 1.313
-     - 1.313
-     - 1.313
-     - 1.313
-     - ramp
-   * - slope 10 us after the supply, over 25 mV/us
-     - 1.002
-     - 0.898
-     - 1.113
-     - 0.895
-     - startup
-   * - phase margin, pixel reset loop (deg)
-     - 95.9
-     - 96.8
-     - 95.3
-     - 94.8
-     - pixel_loop
-   * - phase margin, preamp in auto-zero (deg)
-     - 95.4
-     - 97.2
-     - 94.1
-     - 95.7
-     - comparator_loop
-   * - phase margin, ramp reference loop (deg)
-     - 96.7
-     - 96.0
-     - 92.8
-     - 108.7
-     - ramp_loop
-   * - power, VDDA and VDDD (uW)
-     - 215.6
-     -
-     -
-     -
-     - power
+   * - reset trip, counts after the ramp's release
+     - 35.5
+     - 36.8
+     - 37.2
+     - 38.2
+     - column
+   * - first dark read less the last dark read (counts)
+     - -16
+     - 662
+     - 663
+     - -14
+     - column
+   * - COL's movement over the 80 ns before the reset conversion (uV)
+     - 509
+     - 430
+     - 516
+     - 437
+     - column
+   * - COL's movement over the 300 ns before the signal conversion (uV)
+     - 3
+     - 4
+     - 4
+     - 1
+     - column
+   * - supply gain at 100 kHz, column in hold
+     - 0.317
+     - 0.370
+     - 0.285
+     - 0.271
+     - supply_gains
+   * - supply gain at 100 kHz, ramp held in reset
+     - 0.295
+     - 0.310
+     - 0.293
+     - 0.288
+     - supply_gains
 
-The figures come from the schematic, from one run of ``.ci/run`` on a clean clone. The supply-ripple error and the 200 e- code at slow do not meet the specification. Both are dominated by the first read of the deck, whose dark level is off its steady state.
+The first dark read after the shutter is not yet at the steady dark level, and at slow and fast its signal conversion saw no trip (design notes). The supply-ripple deck takes that read as its reference, so its figure is 27.9 e- at typical, and at slow and fast the reference code is wrong and the figure negative. The pedestal and the kick together give 6.0 to 9.9 mV.
 
-The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. The area of the drawn comparator core is not available, because the core is not drawn yet.
+The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the analog currents of one whole-column row (a shutter, a read and idle clocks) with the energy per clock of the sequencer and of the counter, each simulated from its gate netlist with the kit's cells at transistor level. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.

@@ -46,7 +46,7 @@ With the sequencer's outputs at their reset levels, the ramp runs, the sense nod
 First read of a deck is off its steady dark level
 -------------------------------------------------
 
-The bench photodiode keeps the charge that TX spills back, so the dark level of a read depends on the reads before it. Started at the sense node's level, the photodiode moved the first read's COL by 150 to 300 mV. Started 0.9 V above it, the first read lands within 25 mV of the steady dark level at the four corners in the cg deck. In the whole column the first read still differs from the second by about 50 counts at typical, so the code of 200 e- is 67 counts instead of about 116, and 7 counts at slow. The function row at slow and the supply-ripple row stay open on this. A shutter phase that pulses TX with RST before the first read, or two leading reads in each deck, would remove it. The first costs a sequencer change, the second about 20 CPU minutes a corner.
+The bench photodiode keeps the charge that TX spills back, so the dark level of a read depends on the reads before it. Started at the sense node's level, the photodiode moved the first read's COL by 150 to 300 mV. Started 0.9 V above it, the first read lands within 25 mV of the steady dark level at the four corners in the cg deck. In the whole column the first read still differs from the second by about 50 counts at typical, so the code of 200 e- is 67 counts instead of about 116, and 7 counts at slow. The function row at slow and the supply-ripple row stay open on this. The bench photodiode's offset also had the wrong sign: it held PD 0.9 V below the sense node, not above it. The sequencer now has a SHUTTER input, and every whole-column deck starts with one shutter, which empties the photodiode through the sense node as a read's transfer does. The bench photodiode follows the sense node until just before the shutter and has no offset.
 
 Clock breakpoints set the cost of a read
 ----------------------------------------
@@ -73,9 +73,24 @@ The bench photodiode floated through 1 TOhm after its release. With the photodio
 Charge tolerance let the spilled charge wander
 ----------------------------------------------
 
-With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the charge that TX spills onto the photodiode, and with it the dark level, changed by up to 100 e- from read to read at the fast corners in the cg deck. The cg deck and the whole-column decks set chgtol to 1e-18.
+With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the charge that TX spills onto the photodiode, and with it the dark level, changed by up to 100 e- from read to read at the fast corners in the cg deck. The cg deck sets chgtol to 1e-18. In the whole-column decks the same setting made the column deck at typical run past 46 CPU minutes where it had taken 32, so they keep the default, and their tolerance is still to be checked against a run at tighter settings.
 
 Sense-node gate too large for the noise at the crossings
 --------------------------------------------------------
 
 At ss transistors with bcs passives and at ff, both at 2.97 V and 85 C, the noise deck gave 3.15 and 3.11 e-, over the 3.0 e- of the specification. M_AMP's gate is most of the sense node's capacitance, and its 1/f noise in electrons grows as that capacitance over the root of the gate area, so a smaller gate is quieter. M_AMP went from 1.5 by 0.8 um to 1.2 by 0.7 um, which gives 2.79 e- at the worst crossing and raises the conversion gain by about 21 %.
+
+Supply step stopped the start at slow
+-------------------------------------
+
+With the supplies stepping to their full level at time zero, the column and supply-ripple decks stopped at slow with a time step too small within the first femtoseconds, and the dark reset-trip deck stopped at the diode stack of the ramp's reset taps. The whole-column decks now raise VDDA and VDDD in 100 ns.
+
+Gain stage's offset is not auto-zeroed
+--------------------------------------
+
+With 8 mismatch samples at typical, the comparator bench gave residual offsets of -11.5 to 7.5 counts on the schematic and -8.1 to -0.1 counts with the extracted core, against a limit of 8 counts. Runs with mismatch in only some devices traced about 4.7 counts of sigma to the gain stage's nmos mirror (1 by 1 um) and 1.4 counts to its input pair, against under one count for the core after auto-zero. The preamp's gain of about 10 divides the gain stage's offset but does not store it. The dark reset trip, from benches/reset_trip.sp with the same 8 samples, lands at 30.9 to 46.3 counts, two samples below the 32 counts that keep it inside its window. Larger mirror devices in the gain stage, or an auto-zero that stores the offset at the preamp's output, would mend it. Neither is done yet.
+
+First read after the shutter is still off its steady dark level
+---------------------------------------------------------------
+
+In the clean-clone run, the first dark read after the shutter differed from the dark read after the 200 e- read by -16 counts at typical and -14 at slow_cold. At slow and fast its signal conversion saw no trip, because the dark signal lay below the ramp's start, and the code ran to the end of the window (662 and 663 counts off). The later dark reads agree with each other and meet the dark-level row. The likely cause, not yet confirmed by a run, is that TX falls with the sense node held by the reset loop in the shutter but floating in a read, so TX's channel charge divides differently and the photodiode keeps a different spill. A shutter that opens RST a few clocks before TX falls and resets the sense node afterwards would leave the photodiode as a read does.

@@ -96,7 +96,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The bench photodiode sat 0.9 V below the sense node, so the first read's dark code was 14 to 112 counts off the steady one, which failed the function row at slow and the supply-ripple row.
      - serious
      - The bench photodiode follows the sense node until its release before the shutter, and the sequencer's SHUTTER empties it through the sense node before the first read. Its hold after release is 1 fS, because 1 pS leaked about 80 e- in a read.
-     - The column deck prints the first dark read's code less that of a later dark read (first_dark_shift) at every corner.
+     - The column deck prints the first dark read's code less that of a later dark read (first_dark_shift) at every corner. It is -16, 662, 663 and -14 counts at typ, slow, fast and slow_cold, not within 2, so the shutter is not yet right (design notes). The function and dark-level rows use the later reads.
    * - D3
      - The ramp's held reset level followed VDDA by 0.13 to 0.15 while the column followed it by 0.27 to 0.37 and the running ramp by 0.40, which left 27 to 42 e- of ripple error.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D6
      - The whole-column decks used a relative tolerance of 2e-3, and no run showed the codes converged.
      - serious
-     - The decks also set chgtol to 1e-18, because the default let the photodiode's spilled charge wander by up to 100 e-.
-     - The comparison of the column deck at reltol 1e-4 with the deck's own tolerance is not run yet, because each run of the deck costs about 40 CPU minutes. It is listed in signoff/pending.
+     - Not mended yet. The cg deck sets chgtol to 1e-18, because the default let the photodiode's spilled charge wander by up to 100 e- there. In the whole-column decks the same setting made the deck at typical run past 46 CPU minutes instead of 32, so they keep the default.
+     - The comparison of the column deck at reltol 1e-4 and chgtol 1e-18 with the deck's own tolerances is not run yet, because each run of the deck costs 30 to 50 CPU minutes. It is listed in signoff/pending.
    * - D7
      - The sequencer bench measured the search from 1.01 us after the release of RST_N, and the worst case allowed 13.01 us.
      - serious
@@ -140,7 +140,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D11
      - At fast COL moved 139 to 149 uV over the last 300 ns before a signal conversion.
      - minor
-     - Not mended. The column deck prints COL's movement over the 80 ns before the reset conversion and the 300 ns before the signal conversion of its last dark read at every corner.
+     - Bounded by a print. In the clean-clone run COL moves 1 to 4 uV over the 300 ns before the signal conversion at every corner, with the photodiode's leak removed (design notes). Over the 80 ns between AZ opening and the reset conversion it moves 430 to 516 uV, about two counts, which is not mended yet.
      - The column deck (settle_az_uv, settle_signal_uv).
    * - S1
      - The ramp's kick put the first trip of a trial past the 64-clock limit at slow, so CAL_FAIL ended the search.

@@ -128,7 +128,7 @@ xselaz tap_az startb follow VSSA sg13_hv_nmos w=1u l=0.45u
 xselstart tap_start RAMP_START follow VSSA sg13_hv_nmos w=1u l=0.45u
 xwfollow follow VSSA cparasitic c=5f
 
-* reset follower, about 10 uA, wide for the g_m of weak inversion, so that it and the switch stay under 8 kOhm
+* reset follower, about 10 uA, wide for the g_m of weak inversion
 xfollow VSSA follow level level sg13_hv_pmos w=80u l=0.5u
 * The follower takes its own copy of the bias. Shared with the comparator's
 * tail, VBP closed a loop through the ramp that peaked near 550 kHz at slow.
@@ -137,7 +137,7 @@ xfollowm followbias followbias VDDA VDDA sg13_hv_pmos w=4u l=4u
 xcfollowbias followbias VDDA cap_cmim w=10u l=10u
 xfollowb level followbias VDDA VDDA sg13_hv_pmos w=40u l=4u
 xwlevel level VSSA cparasitic c=10f
-* 2 um keeps the switch's kick on the ramp near 3 mV and its resistance under 4 kOhm
+* 2 um keeps the switch's kick on the ramp near 3 mV at typical
 xreset RAMP RAMP_RST level VSSA sg13_hv_nmos w=2u l=0.45u
 
 * dump node near the ramp's level, kept off the follower so that the reset level does not move with the dump current

@@ -1,22 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure cds_noise.tcl]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: [uplevel 1 [list subst $detail]]"
-    }
-}
-
-proc fails {script} {
-    return [catch {uplevel 1 $script}]
-}
+source [file join $root tests check.tcl]
 
 # single pole against its closed form
 set pi [expr {acos(-1.0)}]
@@ -37,5 +22,4 @@ check garbled_spectrum {[fails {cds_noise::read_spectrum [file join $cases garbl
 check unordered_spectrum {[fails {cds_noise::read_spectrum [file join $cases unordered.txt]}]} {read without error}
 check bad_tcds {[fails {cds_noise::main [list [file join $cases single_pole.txt] --tcds 0 --gain 1 --lsb 1]}]} {ran without error}
 
-puts "cds_noise: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish cds_noise

@@ -1,21 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure power.tcl]
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: [uplevel 1 [list subst $detail]]"
-    }
-}
-
-proc fails {script} {
-    return [catch {uplevel 1 $script}]
-}
+source [file join $root tests check.tcl]
 
 # one row of 1670 clocks: 24 idle, 1646 in a read or a shutter, 833 counted
 set rows [power::row_clocks]
@@ -47,5 +32,4 @@ set missing [power::missing_cells $deck $netlist]
 check missing_cells {$missing eq "sg13g2_nand2_1"} {$missing}
 check missing_netlist {[fails {power::energy $root [file join $root build] "" $netlist counter_energy [file join $root no_such_netlist.sp]}]} {ran without error}
 
-puts "power: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish power

@@ -12,66 +12,78 @@ PD -TX- SN -+- M_AMP -SEL- COL --------- comparator_core --- comparator_gain ---
          +------ RST ------+              inputs, PMOS preamp      swing COMP)                    CODE[10:0]
 CAL_LO, CAL_HI (32 mV apart) -----------^ with auto-zero)
 bias (resistor-defined) feeds the ramp and the comparator, tx_rail sets the transfer-gate high level
-sequencer --- level_up (1.2 to 3.3 V, one a line) ---> RST TX SEL AZ SEL_COL SEL_LO SEL_HI RAMP_RST RAMP_START PH1 PH2 TRIM[5:0]
+sequencer (READ, STEP, SHUTTER) --- level_up (1.2 to 3.3 V, one a line) ---> RST TX SEL AZ SEL_COL SEL_LO SEL_HI RAMP_RST RAMP_START PH1 PH2 TRIM[5:0]
 ```
 
 ## Results at typical
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the typical corner (tt, 3.3 V, 1.2 V, 27 C). All of them were made by one run of `.ci/run` on a clean clone, whose `signoff run signoff/column.toml` ran each named bench. The logic rows come from Icarus, not from the schematic.
+Every figure below comes from one run of `.ci/run` on a clean clone, whose `signoff run signoff/column.toml` ran each named bench at the typical corner (tt, 3.3 V, 1.2 V, 27 C). The analog figures come from the schematic, with the comparator core simulated from the extraction of its drawn layout wherever a deck contains it. The logic rows come from Icarus. The figures at the four corners are in the datasheet's characteristics, generated from the same run.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| conversion_gain | at least 100 uV/e- | 146.6 uV/e- | signoff run, bench cg |
-| function_typ | 50 to 500 LSB | 67 LSB | signoff run, bench column |
-| dark_level | -32 to 128 LSB | 53 LSB | signoff run, bench column |
-| noise | at most 3.0 e- rms | 2.51 e- rms | signoff run, bench noise (CDS-weighted .noise estimate) |
-| noise_analog (stretch) | at most 1.5 e- rms | 2.41 e- rms, not met | signoff run, bench noise (CDS-weighted .noise estimate) |
-| trim_span_low | at most 0.70 | 0.676 | signoff run, bench ramp |
-| trim_span_high | at least 1.30 | 1.313 | signoff run, bench ramp |
-| trim_cover_low | at most 1.0 | 0.679 | signoff run, bench ramp |
-| trim_cover_high | at least 1.0 | 1.318 | signoff run, bench ramp |
-| trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.619 % (worst of 8 samples) | signoff run, bench ramp |
-| supply_ripple | at most 20 e- | 240 e-, not met | signoff run, bench psrr |
-| power | at most 400 uW | 215.6 uW (VDDA 180.8 uW, VDDD 34.8 uW) | signoff run, bench power |
-| pixel_loop | at least 60 deg | 95.9 deg | signoff run, bench pixel_loop |
-| comparator_loop | at least 60 deg | 95.4 deg | signoff run, bench comparator_loop |
-| ramp_loop | at least 60 deg | 96.7 deg | signoff run, bench ramp_loop |
-| startup | 0.5 to 2.0 | 1.002 | signoff run, bench startup |
-| logic_bench | 0 failures | 0 | signoff run, bench logic (Icarus) |
-| search_time | at most 12 us | 10.15 us | signoff run, bench logic (Icarus) |
-| reset_unknowns | 0 | 0 | signoff run, bench logic (Icarus) |
+| conversion_gain | at least 100 uV/e- | 176.95 uV/e- | cg |
+| function_typ | 50 to 500 LSB | 136 LSB | column |
+| dark_level | -32 to 128 LSB | 2 LSB | column |
+| noise | at most 3.0 e- rms | 2.24 e- rms | noise (CDS-weighted .noise estimate) |
+| noise_analog (stretch) | at most 1.5 e- rms | 2.16 e- rms, not met | noise (CDS-weighted .noise estimate) |
+| trim_span_low | at most 0.70 | 0.680 | ramp |
+| trim_span_high | at least 1.30 | 1.310 | ramp |
+| trim_cover_low | at most 1.0 | 0.692 | ramp |
+| trim_cover_high | at least 1.0 | 1.332 | ramp |
+| trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.703 % (worst of 8 samples) | ramp |
+| supply_ripple | at most 20 e- | 27.9 e-, not met | psrr |
+| power | at most 400 uW | 311.9 uW (VDDA 189.8 uW, VDDD 122.0 uW, of which the logic 120.6 uW) | power |
+| pixel_loop | at least 60 deg | 96.2 deg | pixel_loop |
+| comparator_loop | at least 60 deg | 95.4 deg | comparator_loop |
+| ramp_loop | at least 60 deg | 96.7 deg | ramp_loop |
+| startup | 0.5 to 2.0 | 1.017 | startup |
+| logic_bench | 0 failures | 0 | logic (Icarus) |
+| search_time | at most 12 us | 11.887 us (worst case the sequencer allows) | logic (Icarus) |
+| reset_unknowns | 0 | 0 | logic (Icarus) |
+| held_level_tracking (own row) | -0.1 to 0.1 | -0.021 | supply_gains |
+| comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -8.09 counts, not met (worst of 8 samples) | comparator |
+| dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.192 mV (worst of 8 samples) | cg |
 
-The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints. The figures at the four corners are in the datasheet and in the run's `build/signoff/column/spec/table.md`. The supply-ripple figure is dominated by the first read of the deck, whose dark level is about 50 counts off the steady one (see the design notes), and at fast the two rippled reads also differ from each other by 137 counts.
+In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met (doc/crossings.rst). The function and dark-level rows are met at all four corners. The supply-ripple row is not met, because its reference is the first dark read after the shutter, which is still off its steady dark level (design notes). The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints.
 
 ## Tools
 
-The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog 13, Yosys with read_slang, Tcl 8.6, Python 3, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which is installed on that machine. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's magicrc, Tcl 8.6, Python 3 with the klayout module (`$PYTHON_EXE`), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which is installed on that machine. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
-`make test` builds the logic for the co-simulation and the counter's gate netlist from source, runs the tests of the noise measurement, and then runs `signoff run signoff/column.toml`. CI runs `.ci/run`, which installs the Debian packages it needs and calls `make test` with an empty HOME.
+`make test` builds the logic for the co-simulation, the gate netlists and the comparator core's layout from source, runs the tests of the noise and power measurements, and then runs `signoff run` on each configuration in signoff/: comparator_core (the drawn core, kind analog), crossings (the short benches at the crossings of the specification's ranges, beside the column) and column (every row of the specification). CI runs `.ci/run`, which installs the Debian packages it needs and calls `make test` with an empty HOME.
 
 | Target | Result |
 |---|---|
 | `make logic` | build/logic/column_logic.vvp, the sequencer for ngspice's d_cosim |
-| `make synth` | build/synth/, gate netlists of the sequencer and the counter, and the counter in SPICE |
+| `make synth` | build/synth/, gate netlists of the sequencer and the counter, and both in SPICE |
+| `make layout` | build/layout/comparator_core.gds, the comparator core from layout/comparator_core.tcl |
+| `make layout-picture` | doc/comparator_core_layout.png |
+| `make crossings` | `signoff run signoff/crossings.toml`, then doc/crossings.rst from its values |
 | `make test-logic` | the sequencer's self-checking Icarus bench |
-| `make test-measure` | the tests of the CDS noise measurement |
-| `make test` | all of the above, then the sign-off run |
+| `make test-gates` | the same bench on the gate netlist, zero delay |
+| `make test-measure` | the tests of the CDS noise measurement and of the power command |
+| `make test` | all of the above but the picture and the gate bench, then the sign-off runs |
 
 ## Run times
 
-In the same CI run, the column deck at typical (33.2 us simulated, two reads of 1568 clocks after 1.5 us of start-up) took 21.5 minutes on one thread, so one whole-column read costs about 10 CPU minutes. The supply-ripple deck (four reads) took about 50 minutes at each corner. The whole `.ci/run` took 62 minutes of wall time on 8 cores (342 CPU minutes). A later clean-clone run, which ended SIGNOFF OPEN, took 79 minutes while it shared the machine with another run for its first half hour.
+In the clean-clone run of `.ci/run` on 8 cores, the whole of CI took 63.6 minutes of wall time and 377 CPU minutes (user time of all processes). The column configuration's rows took 3759 s, almost all of it in the four supply-ripple decks (four reads each, about 40 CPU minutes a corner) and the four column decks (three reads each, about 30 CPU minutes a corner). The crossings configuration ran beside it in 674 s. The budget of 30 minutes and 150 CPU minutes is not reached, and on a 2-core machine CI would not finish within its 120 minutes. The pending list says so (ci_budget).
+
+A whole-column run of one shutter and one read at typical (17.9 us simulated), run alone on one thread beside four other simulations, took 9.0 CPU minutes: 28122 time points and 128201 Newton iterations, about 4.4 ms each, most of it in the PSP model's evaluation of some 330 devices. The sine clock halved the time points of a read's start (design notes), but the cost of each iteration now sets the time of a read.
 
 ## Notes on the benches
 
 - The whole-column decks run the sequencer in ngspice through d_cosim (Icarus). The pins that drive the level shifters and the pin that takes COMP_LV pass through kit cells at transistor level (sg13g2_buf_2 and sg13g2_buf_1). The clock, the bench-facing inputs and CODE meet the XSPICE bridges directly, because kit cells on them doubled the CPU time of a read and they touch no analog block.
-- The whole-column decks skip the operating point (`uic`), because at time zero the ramp runs and several nodes float while the controls are at their reset levels. RST_N is released 1 us after the supplies.
+- The bench clock is a 100 MHz sine from 500 Ohm, which the sequencer's input bridge squares at half VDDD, and the whole-column decks cap the time step at 2 ns. A pulse clock's breakpoints set most of the time steps of a read (design notes).
+- The whole-column decks skip the operating point (`uic`), raise the supplies in 100 ns, release RST_N 1 us later with TRIM_WR held (trim code 32, no search), and start with one shutter, so the first read starts from the photodiode's steady state.
 - The bench photodiode and its packet are described in `benches/photodiode.inc`. The design notes explain why it keeps the charge that TX spills back.
+- Every deck that contains comparator_core simulates the extraction of its drawn layout (C only). The other blocks are schematics with estimated wire loads.
 - The logic bench drives the sequencer with a behavioural comparator. The column's real-number model is not written yet.
 
 ## Documents
 
-- doc/datasheet.rst: ports, operation and the characteristics at the four corners.
-- doc/design_review.rst: the review table of the plan.
+- doc/datasheet.rst: ports, operation, the shutter, calibration, the drawn core and the characteristics at the four corners.
+- doc/crossings.rst: the short benches at the crossings of the specification's ranges (generated).
+- doc/design_review.rst: the review tables of the plan and of the first circuit.
 - doc/design_notes.rst: the design failures met, with their causes and fixes.
