@@ -1,6 +1,6 @@
 whole column on a rippled 3.3 V supply, dark reads and a read of 200 e-
 * RST_N is released 1 us after the supplies and the shutter empties the
-* photodiode. Reads start every 17.5 us: a steady dark read, two dark reads
+* photodiode. Reads start every 17.5 us: a dark read, two dark reads
 * on 10 mV of 100 kHz ripple, and a read of 200 e-. 17.5 us is 1.75 ripple
 * periods, so the rippled reads start at 0 and 270 degrees, a quadrature
 * pair.
