@@ -1,7 +1,7 @@
-whole column with its sequencer, a dark read, a read of 200 e- and a dark read at trim code 32
+whole column with its sequencer, a dark read, a read of 200 e- and two dark reads at trim code 32
 * RST_N is released 1 us after the supplies, the shutter empties the
-* photodiode, then come a dark read, a read of 200 e- and a dark read.
-.param release=1u shutter=1.2u first_read=2.1u read_period=15.8u transfer=4.96u
+* photodiode, then come a dark read, a read of 200 e- and two dark reads.
+.param release=1u shutter=1.2u first_read=4.1u read_period=15.8u transfer=4.96u
 .include $ROOT/benches/column_bench.inc
 
 * supplies rise in 100 ns, because a step stopped the start at slow
@@ -13,12 +13,12 @@ save v(col) v(comp_lv) v(ramp_rst_lv) v(code10) v(code9) v(code8) v(code7) v(cod
 + v(code3) v(code2) v(code1) v(code0)
 * the operating point is skipped, because the ramp runs and several nodes
 * float while the controls are at their reset levels
-tran 1n 49.5u 0 2n uic
+tran 1n 67.3u 0 2n uic
 rusage totcputime
 
 * codes at the end of each read
-foreach k 0 1 2
-  let when = 2.1u + 15.8u * $k + 15.7u
+foreach k 0 1 2 3
+  let when = 4.1u + 15.8u * $k + 15.7u
   let code = 0
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
     meas tran level find v(code$bit) at=$&when
@@ -27,13 +27,14 @@ foreach k 0 1 2
   let code_$k = code - 2048 * (code ge 1024)
 end
 let first_dark_code = code_0
-let dark_code = code_2
-let signal_code = code_1 - code_2
-let first_dark_shift = code_0 - code_2
-print first_dark_code dark_code signal_code first_dark_shift
+let dark_code = code_3
+let signal_code = code_1 - code_3
+let first_dark_shift = code_0 - code_3
+let after_bright_shift = code_2 - code_3
+print first_dark_code dark_code signal_code first_dark_shift after_bright_shift
 
 * trip counts of both conversions of the first dark read, from the ramp's release to COMP_LV
-let read_start = 2.1u
+let read_start = 4.1u
 meas tran reset_release when v(ramp_rst_lv)=0.6 fall=1 td=$&read_start
 meas tran reset_trip when v(comp_lv)=0.6 rise=1 td=$&reset_release
 let signal_search = reset_release + 1.5u
@@ -46,7 +47,7 @@ print reset_trip_counts signal_trip_counts
 * settling of the last dark read: COL's movement over the 80 ns from AZ
 * opening to the reset conversion, and over the 300 ns before the signal
 * conversion
-let last_start = 2.1u + 2 * 15.8u
+let last_start = 4.1u + 3 * 15.8u
 meas tran last_reset when v(ramp_rst_lv)=0.6 fall=1 td=$&last_start
 let last_search = last_reset + 1.5u
 meas tran last_signal when v(ramp_rst_lv)=0.6 fall=1 td=$&last_search

@@ -168,7 +168,9 @@ TX swings from VSSA to a transfer-gate rail at 0.55 VDDA (tx_rail). A 3.3 V gate
 Electronic shutter
 ------------------
 
-A shutter empties the photodiode and starts its exposure, which the transfer phase of the next read ends. SEL, RST and TX rise together, so the charge of the photodiode flows into the sense node while the reset loop, closed through the column, holds the sense node at its reset level. TX stays high for as long as the transfer phase of a read. It falls first, and SEL and RST stay high for 20 more clocks, so the sense node is reset again after TX opens. The exposure starts when TX falls. A shutter takes 78 clocks (0.78 us), after which the sequencer is idle.
+A shutter empties the photodiode and starts its exposure, which the transfer phase of the next read ends. SEL, RST and TX first rise together, so the charge of the photodiode flows into the sense node while the reset loop, closed through the column, holds the sense node at its reset level. TX stays high for as long as the transfer phase of a read. TX then falls, the sense node is reset again, and RST opens. After 30 clocks TX rises once more for a read's transfer time with the sense node floating, as in a read, and the exposure starts when it falls. A shutter takes 176 clocks (1.76 us), after which the sequencer is idle.
+
+The second transfer is there because TX spills part of its channel charge back into the photodiode when it opens, and that part depends on whether the sense node is held or floating. A shutter that ended with TX opening on the held sense node left the first read 3 to 10 counts off the steady dark level. With the second transfer the first read lies within half a count of the later ones (first_read row).
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +185,7 @@ A shutter empties the photodiode and starts its exposure, which the transfer pha
      - RAMP_RST
      - RAMP_START
      - Counter
-   * - transfer
+   * - empty
      - 58
      - 1
      - 1
@@ -197,6 +199,36 @@ A shutter empties the photodiode and starts its exposure, which the transfer pha
      - 20
      - 1
      - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - hold
+   * - hold
+     - 30
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - hold
+   * - transfer
+     - 58
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - hold
+   * - end
+     - 10
+     - 1
+     - 0
      - 0
      - 0
      - 0
@@ -222,7 +254,7 @@ A shutter starts on a clock at which SHUTTER is high after it was low on the clo
    * - READ during a shutter
      - ignored
 
-In an array the shutter of one row and the read of another row share the column, so each row time holds one read and one shutter of 78 clocks.
+In an array the shutter of one row and the read of another row share the column, so each row time holds one read and one shutter of 176 clocks.
 
 Calibration
 -----------
@@ -302,22 +334,28 @@ The decks also print figures that no row of the specification judges. The table 
      - 1.85
      - ramp
    * - reset trip, counts after the ramp's release
-     - 35.5
-     - 36.8
-     - 37.2
-     - 38.2
+     - 40.8
+     - 41.8
+     - 41.6
+     - 40.2
      - column
-   * - first dark read less the last dark read (counts)
+   * - first dark read less the last dark read, at reltol 2e-3 (counts)
+     - -10
+     - -10
      - -16
-     - 662
-     - 663
-     - -14
+     - 13
+     - column
+   * - first dark read after the bright read less the last dark read (counts)
+     - 2
+     - 3
+     - -1
+     - 5
      - column
    * - COL's movement over the 80 ns before the reset conversion (uV)
      - 509
-     - 430
-     - 516
-     - 437
+     - 431
+     - 308
+     - 175
      - column
    * - COL's movement over the 300 ns before the signal conversion (uV)
      - 3
@@ -338,6 +376,6 @@ The decks also print figures that no row of the specification judges. The table 
      - 0.288
      - supply_gains
 
-The first dark read after the shutter is not yet at the steady dark level, and at slow and fast its signal conversion saw no trip (design notes). The supply-ripple deck takes that read as its reference, so its figure is 27.9 e- at typical, and at slow and fast the reference code is wrong and the figure negative. The pedestal and the kick together give 6.0 to 9.9 mV.
+The first-read deck, at reltol 1e-4 and chgtol 1e-18, puts the first dark read after the shutter within half a count of the later dark reads at every corner (first_read_pixel row). The whole-column decks run at reltol 2e-3, where the first read lies 10 to 16 counts off, so the supply-ripple deck takes its second dark read as the reference (design notes). The pedestal and the kick together give 6.0 to 9.9 mV.
 
 The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the analog currents of one whole-column row (a shutter, a read and idle clocks) with the energy per clock of the sequencer and of the counter, each simulated from its gate netlist with the kit's cells at transistor level. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.

@@ -73,7 +73,11 @@ The bench photodiode floated through 1 TOhm after its release. With the photodio
 Charge tolerance let the spilled charge wander
 ----------------------------------------------
 
-With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the charge that TX spills onto the photodiode, and with it the dark level, changed by up to 100 e- from read to read at the fast corners in the cg deck. The cg deck sets chgtol to 1e-18. In the whole-column decks the same setting made the column deck at typical run past 46 CPU minutes where it had taken 32, so they keep the default, and their tolerance is still to be checked against a run at tighter settings.
+With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the charge that TX spills onto the photodiode, and with it the dark level, changed by up to 100 e- from read to read at the fast corners in the cg deck. The cg deck sets chgtol to 1e-18.
+
+The first-read deck (benches/first_read.sp) shows how far the whole-column decks' tolerance moves the first read after the shutter. It gives 0.09 to 0.46 counts at reltol 1e-4 with chgtol 1e-18. At reltol 1e-3 with chgtol 1e-18 it gives 0.39, -0.23, -0.60 and -5.7 counts at typical, slow, fast and slow_cold. At reltol 2e-3 with the default chgtol and the time step capped at 1 ns it gives 0.08, 0.45, -1.0 and -8.2 counts, and capped at 0.5 ns -6.4 counts at slow_cold. The whole column at reltol 2e-3, the decks' own tolerance, puts the first read -10, -10, -16 and 13 counts off the last dark read.
+
+Tighter settings cost more than CI can carry. Over the first 10.5 us of a read at typical, reltol 2e-3 took 4.8 CPU minutes, while reltol 1e-3 with chgtol 1e-18 had not finished after 13.5. At the tighter settings the Icarus shim also reported a time reversal within the first 100 ns, while RST_N still held the sequencer. The whole-column decks therefore keep reltol 2e-3 and the default chgtol. The supply-ripple deck takes its second dark read as the reference, and the first read's agreement with the steady dark level is judged on the first-read deck (first_read_pixel row). The comparison of the whole column at reltol 1e-4 is listed in signoff/pending.
 
 Sense-node gate too large for the noise at the crossings
 --------------------------------------------------------
@@ -88,9 +92,15 @@ With the supplies stepping to their full level at time zero, the column and supp
 Gain stage's offset is not auto-zeroed
 --------------------------------------
 
-With 8 mismatch samples at typical, the comparator bench gave residual offsets of -11.5 to 7.5 counts on the schematic and -8.1 to -0.1 counts with the extracted core, against a limit of 8 counts. Runs with mismatch in only some devices traced about 4.7 counts of sigma to the gain stage's nmos mirror (1 by 1 um) and 1.4 counts to its input pair, against under one count for the core after auto-zero. The preamp's gain of about 10 divides the gain stage's offset but does not store it. The dark reset trip, from benches/reset_trip.sp with the same 8 samples, lands at 30.9 to 46.3 counts, two samples below the 32 counts that keep it inside its window. Larger mirror devices in the gain stage, or an auto-zero that stores the offset at the preamp's output, would mend it. Neither is done yet.
+With 8 mismatch samples at typical, the comparator bench gave residual offsets of -11.5 to 7.5 counts on the schematic and -8.1 to -0.1 counts with the extracted core, against a limit of 8 counts. Runs with mismatch in only some devices traced about 4.7 counts of sigma to the gain stage's nmos mirror (1 by 1 um) and 1.4 counts to its input pair, against under one count for the core after auto-zero. The preamp's gain of about 10 divides the gain stage's offset but does not store it. The mirror is now 3 by 3 um and the pair 8 by 1 um. The comparator bench with the same 8 samples and the extracted core gives -5.2 to -0.8 counts (1.4 counts rms), and the trip delays grow by about 4 counts to 9 to 15 counts over the corners. The dark reset trip from benches/reset_trip.sp with the same samples lands at 38.2 to 41.8 counts, inside the 32 counts that keep it in its window.
 
-First read after the shutter is still off its steady dark level
----------------------------------------------------------------
+First read after the shutter was off its steady dark level
+----------------------------------------------------------
 
-In the clean-clone run, the first dark read after the shutter differed from the dark read after the 200 e- read by -16 counts at typical and -14 at slow_cold. At slow and fast its signal conversion saw no trip, because the dark signal lay below the ramp's start, and the code ran to the end of the window (662 and 663 counts off). The later dark reads agree with each other and meet the dark-level row. The likely cause, not yet confirmed by a run, is that TX falls with the sense node held by the reset loop in the shutter but floating in a read, so TX's channel charge divides differently and the photodiode keeps a different spill. A shutter that opens RST a few clocks before TX falls and resets the sense node afterwards would leave the photodiode as a read does.
+In the clean-clone run, the first dark read after the shutter differed from the dark read after the 200 e- read by -16 counts at typical and -14 at slow_cold. At slow and fast its signal conversion saw no trip, because the dark signal lay below the ramp's start, and the code ran to the end of the window (662 and 663 counts off).
+
+benches/first_read.sp reproduces it in under a minute a corner. It runs the pixel, the column load and the comparator core with bench controls that follow the sequencer's phase table, and a shutter followed by three dark reads. At reltol 1e-4 and chgtol 1e-18, with the old shutter, the first read's swing lay -3.2, -5.1, -9.9 and -4.0 counts from the third read's at typical, slow, fast and slow_cold, and the photodiode started the first read 3 to 10 mV above its level before the later reads. TX had opened on a sense node held by the reset loop, which takes a different share of TX's channel charge than the floating sense node of a read, so the photodiode kept a different spill. Opening RST 8 clocks before TX fell, tried in an earlier form of the deck whose comparator took its column only during auto-zero, overshot to 17 to 42 counts the other way, because the kick of RST then landed on the sense node and the photodiode together.
+
+The shutter now repeats a read's pixel sequence after emptying the photodiode: RST and TX together, RST alone, 30 clocks with the sense node floating, then TX for a read's transfer time. The first read lies 0.09 to 0.46 counts from the third at the four corners in the same deck, which is the first_read_pixel row. The deck runs at a tolerance that the whole-column decks cannot afford (Charge tolerance let the spilled charge wander).
+
+

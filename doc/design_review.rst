@@ -16,7 +16,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - A divider of a few microamperes could not return the ramp to its reset level within a trial, so the search ended on a code set by the unsettled ramp.
      - serious
      - C_RAMP of 2 pF, reset through a 10 uA source follower from the V_AZ and V_START taps, a 16-clock trial reset.
-     - The ramp bench prints the start level's error of six back-to-back excursions at every corner. The bright read followed by two dark reads is not in the column deck yet, because each whole-column read costs about 10 CPU minutes.
+     - The ramp bench prints the start level's error of six back-to-back excursions at every corner. The column deck has a bright read followed by two dark reads and prints the first dark read after the bright one less the second (after_bright_shift).
    * - R2
      - No sequence converted the reference step, so the calibration row could not be measured.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D2
      - The bench photodiode sat 0.9 V below the sense node, so the first read's dark code was 14 to 112 counts off the steady one, which failed the function row at slow and the supply-ripple row.
      - serious
-     - The bench photodiode follows the sense node until its release before the shutter, and the sequencer's SHUTTER empties it through the sense node before the first read. Its hold after release is 1 fS, because 1 pS leaked about 80 e- in a read.
-     - The column deck prints the first dark read's code less that of a later dark read (first_dark_shift) at every corner. It is -16, 662, 663 and -14 counts at typ, slow, fast and slow_cold, not within 2, so the shutter is not yet right (design notes). The function and dark-level rows use the later reads.
+     - The bench photodiode follows the sense node until its release before the shutter, and the sequencer's SHUTTER empties it through the sense node before the first read. Its hold after release is 1 fS, because 1 pS leaked about 80 e- in a read. The shutter ends with a read's transfer on the floating sense node, because TX's spill into the photodiode depends on the sense node's impedance (design notes).
+     - benches/first_read.sp, the shortest run, reproduced the shift that remained with the earlier shutter (-3.2 to -9.9 counts) and gives 0.09 to 0.46 counts with the present one at the four corners (first_read_pixel row, reltol 1e-4 and chgtol 1e-18). The column deck prints first_dark_shift at every corner. At the decks' own tolerance it is -10 to 13 counts, not within 2 (D6), so that item stays in signoff/pending. The function and dark-level rows use the last dark read, and the supply-ripple deck its second dark read.
    * - D3
      - The ramp's held reset level followed VDDA by 0.13 to 0.15 while the column followed it by 0.27 to 0.37 and the running ramp by 0.40, which left 27 to 42 e- of ripple error.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D6
      - The whole-column decks used a relative tolerance of 2e-3, and no run showed the codes converged.
      - serious
-     - Not mended yet. The cg deck sets chgtol to 1e-18, because the default let the photodiode's spilled charge wander by up to 100 e- there. In the whole-column decks the same setting made the deck at typical run past 46 CPU minutes instead of 32, so they keep the default.
-     - The comparison of the column deck at reltol 1e-4 and chgtol 1e-18 with the deck's own tolerances is not run yet, because each run of the deck costs 30 to 50 CPU minutes. It is listed in signoff/pending.
+     - Not mended. The first-read deck shows the tolerance's effect in under a minute a corner: 0.09 to 0.46 counts at reltol 1e-4 with chgtol 1e-18, up to -5.7 counts at 1e-3 with chgtol 1e-18, and up to -8.2 counts at the decks' 2e-3 (design notes). The whole-column decks keep reltol 2e-3, because reltol 1e-3 with chgtol 1e-18 made a read more than 2.8 times as long. Rows that compare steady reads use reads after the first.
+     - The first-read deck at the four corners with both tolerances. The whole column at reltol 1e-4 is listed in signoff/pending.
    * - D7
      - The sequencer bench measured the search from 1.01 us after the release of RST_N, and the worst case allowed 13.01 us.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The ramp, startup and ramp_loop benches loaded the ramp with capacitors in place of comparator_core.
      - minor
      - The three benches load the ramp with comparator_core, which is the extracted layout.
-     - The ramp, startup and ramp_loop benches at every corner.
+     - The ramp and ramp_loop benches at every corner. The startup row runs the whole column with its sequencer, so PH1 and PH2 come through their level shifters, and the crossings run the ramp-only startup deck.
    * - D9
      - The power figure left out the sequencer, about 40 of whose 52 flip-flops ran on every clock.
      - serious
@@ -155,10 +155,10 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - S3
      - Six to eight reads a corner at 6 CPU minutes did not fit CI's budget.
      - serious
-     - A shutter replaces the leading reads, and the clock has no breakpoints (D1). The column deck has four reads and the supply-ripple deck four.
+     - A shutter replaces the leading reads, and the clock has no breakpoints (D1). The column deck has four reads and the supply-ripple deck five, because the first read after the shutter is not at the steady dark level at the decks' tolerance (D6). The budget is not reached.
      - README.md records the wall time and CPU time of the clean-clone run.
    * - S4
      - A shutter before the first read would act on a photodiode that the bench still held.
      - serious
      - The bench photodiode is released 50 ns before the shutter request.
-     - The column deck's first_dark_shift at every corner.
+     - The first-read deck (first_read_pixel row) and the column deck's first_dark_shift at every corner.

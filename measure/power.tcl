@@ -5,11 +5,11 @@ namespace eval power {
     # shutter request to the next read request, as a row of an array holds
     # one read and the shutter of another row.
     variable shutter_start 1.2e-6
-    variable first_read 2.1e-6
+    variable first_read 4.1e-6
     variable read_period 15.8e-6
     variable clock_hz 100e6
     variable read_clocks 1568
-    variable shutter_clocks 78
+    variable shutter_clocks 176
 
     # The counter is clocked in its clear and in both conversion windows,
     # taken in full as if neither conversion tripped.
@@ -243,7 +243,7 @@ proc power::measure_analog {root folder header counter_deck} {
     write_text $deck [string cat $header [subst -nocommands {
 .param release=1u shutter=$shutter_start first_read=$first_read read_period=$read_period transfer=4.96u
 .include column_bench.inc
-vdda vdda 0 {vdd}
+vdda vdda 0 pwl(0 0 100n {vdd})
 
 .control
 save i(vdda) i(vddd)

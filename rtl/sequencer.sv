@@ -36,6 +36,8 @@ module sequencer (
   localparam int SIGNAL_CONV_CLOCKS = 704;
   localparam int END_CLOCKS        = 20;
   localparam int SHUTTER_RESET_CLOCKS = 20;
+  localparam int SHUTTER_HOLD_CLOCKS  = 30;
+  localparam int SHUTTER_END_CLOCKS   = 10;
   localparam int AUTOZERO_CLOCKS   = 30;
   localparam int CAL_END_CLOCKS    = 4;
   localparam int STEP_COUNT_LIMIT  = 128;
@@ -68,8 +70,11 @@ module sequencer (
     SIGNAL_SETTLE,
     SIGNAL_CONV,
     READ_END,
-    SHUTTER_TRANSFER,
+    SHUTTER_EMPTY,
     SHUTTER_RESET,
+    SHUTTER_HOLD,
+    SHUTTER_TRANSFER,
+    SHUTTER_END,
     AUTOZERO,
     TRIAL_RESET,
     TRIAL_LOW,
@@ -162,7 +167,7 @@ module sequencer (
       // transfer empties the photodiode as well.
       IDLE:
         if (READ && CAL_DONE)                  state_next = READ_RESET;
-        else if (shutter_request && CAL_DONE) state_next = SHUTTER_TRANSFER;
+        else if (shutter_request && CAL_DONE) state_next = SHUTTER_EMPTY;
       READ_RESET:
         if (phase == RESET_CLOCKS - 1) state_next = READ_SETTLE;
       READ_SETTLE:
@@ -179,10 +184,21 @@ module sequencer (
         if (phase == SIGNAL_CONV_CLOCKS - 1) state_next = READ_END;
       READ_END:
         if (phase == END_CLOCKS - 1) state_next = IDLE;
-      SHUTTER_TRANSFER:
+      // The shutter empties the photodiode with the sense node held, then
+      // repeats a read's transfer with the sense node floating, because the
+      // charge that TX spills back into the photodiode at turn-off depends on
+      // the sense node's impedance. With TX opening on the held sense node the
+      // first read landed 3 to 10 counts off the steady dark level.
+      SHUTTER_EMPTY:
         if (phase == TRANSFER_CLOCKS - 1) state_next = SHUTTER_RESET;
       SHUTTER_RESET:
-        if (phase == SHUTTER_RESET_CLOCKS - 1) state_next = IDLE;
+        if (phase == SHUTTER_RESET_CLOCKS - 1) state_next = SHUTTER_HOLD;
+      SHUTTER_HOLD:
+        if (phase == SHUTTER_HOLD_CLOCKS - 1) state_next = SHUTTER_TRANSFER;
+      SHUTTER_TRANSFER:
+        if (phase == TRANSFER_CLOCKS - 1) state_next = SHUTTER_END;
+      SHUTTER_END:
+        if (phase == SHUTTER_END_CLOCKS - 1) state_next = IDLE;
       AUTOZERO:
         if (phase == AUTOZERO_CLOCKS - 1) state_next = TRIAL_RESET;
       TRIAL_RESET:
@@ -279,8 +295,11 @@ module sequencer (
         TRANSFER:      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, pixel_next, 1'b0, pixel_next, 1'b0, step_next, 1'b1, 1'b1};
         SIGNAL_SETTLE: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, 1'b0, step_next, 1'b1, 1'b1};
         SIGNAL_CONV:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= {1'b1, 1'b0, 1'b0, 1'b0, pixel_next, 1'b0, step_next, 1'b0, 1'b1};
-        SHUTTER_TRANSFER: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b111_0000_10;
+        SHUTTER_EMPTY: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b111_0000_10;
         SHUTTER_RESET: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b110_0000_10;
+        SHUTTER_HOLD:  {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b100_0000_10;
+        SHUTTER_TRANSFER: {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b101_0000_10;
+        SHUTTER_END:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b100_0000_10;
         AUTOZERO:      {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_1010_10;
         TRIAL_RESET:   {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0010_11;
         TRIAL_LOW:     {SEL, RST, TX, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START} <= 9'b000_0010_01;

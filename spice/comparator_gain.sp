@@ -2,11 +2,14 @@
 * differential to single ended
 * one bias unit, 1 uA
 xtail tail VBP VDDA VDDA sg13_hv_pmos w=4u l=4u
-* small pair and mirror keep the capacitance on HIGH low, which sets most of the delay
-xinp mirror INP tail VDDA sg13_hv_pmos w=4u l=1u
-xinn high INN tail VDDA sg13_hv_pmos w=4u l=1u
-xmirror mirror mirror VSSA VSSA sg13_hv_nmos w=1u l=1u
-xout high mirror VSSA VSSA sg13_hv_nmos w=1u l=1u
+* This stage's offset is not auto-zeroed and reaches the column divided only by the preamp's
+* gain of about 9, so the pair and the mirror are sized for matching. With a 4u/1u pair and a
+* 1u/1u mirror the chain's offset was 3 counts rms. These sizes give 1.4 counts rms and add about
+* 4 counts of delay, which both conversions of a read share.
+xinp mirror INP tail VDDA sg13_hv_pmos w=8u l=1u
+xinn high INN tail VDDA sg13_hv_pmos w=8u l=1u
+xmirror mirror mirror VSSA VSSA sg13_hv_nmos w=3u l=3u
+xout high mirror VSSA VSSA sg13_hv_nmos w=3u l=3u
 
 * HIGH stops near 2 V, one input's VSG above its gate, which would leave an inverter on
 * VDDA conducting. A stage with a 1 uA load restores the full swing first.

@@ -6,7 +6,10 @@ module sequencer_tb;
   localparam int  NO_TRIP   = 100000;
   localparam int  READ_CLOCKS = 1568;
   localparam int  SHUTTER_TRANSFER_CLOCKS = 58;
-  localparam int  SHUTTER_CLOCKS = 78;
+  localparam int  SHUTTER_RESET_END = 78;
+  localparam int  SHUTTER_HOLD_END = 108;
+  localparam int  SHUTTER_TRANSFER_END = 166;
+  localparam int  SHUTTER_CLOCKS = 176;
   localparam int  AUTOZERO_CLOCKS = 30;
   localparam int  TRIAL_RESET_CLOCKS = 8;
   localparam int  FIRST_TRIP_LIMIT = 56;
@@ -176,7 +179,10 @@ module sequencer_tb;
   // expected controls of a shutter
   function automatic logic [9:0] shutter_controls(input int clock, input logic code_valid);
     if (clock < SHUTTER_TRANSFER_CLOCKS) return {1'b1, 1'b1, 1'b1, 6'b000010, code_valid};
-    if (clock < SHUTTER_CLOCKS)          return {1'b1, 1'b1, 1'b0, 6'b000010, code_valid};
+    if (clock < SHUTTER_RESET_END)       return {1'b1, 1'b1, 1'b0, 6'b000010, code_valid};
+    if (clock < SHUTTER_HOLD_END)        return {1'b1, 1'b0, 1'b0, 6'b000010, code_valid};
+    if (clock < SHUTTER_TRANSFER_END)    return {1'b1, 1'b0, 1'b1, 6'b000010, code_valid};
+    if (clock < SHUTTER_CLOCKS)          return {1'b1, 1'b0, 1'b0, 6'b000010, code_valid};
     return {1'b0, 1'b0, 1'b0, 6'b000010, code_valid};
   endfunction
 
@@ -288,12 +294,12 @@ module sequencer_tb;
     READ = 1'b0;
 
     // phase table
-    check(tx_clocks == SHUTTER_TRANSFER_CLOCKS, $sformatf("%s: TX high %0d clocks", name, tx_clocks));
-    check(rst_clocks == SHUTTER_CLOCKS, $sformatf("%s: RST high %0d clocks", name, rst_clocks));
+    check(tx_clocks == 2 * SHUTTER_TRANSFER_CLOCKS, $sformatf("%s: TX high %0d clocks", name, tx_clocks));
+    check(rst_clocks == SHUTTER_RESET_END, $sformatf("%s: RST high %0d clocks", name, rst_clocks));
     check(sel_clocks == SHUTTER_CLOCKS, $sformatf("%s: SEL high %0d clocks", name, sel_clocks));
-    check(tx_last < rst_last, $sformatf("%s: TX falls at clock %0d, RST at %0d", name, tx_last + 1, rst_last + 1));
-    $display("%s: TX %0d clocks, RST and SEL %0d clocks, TX falls %0d clocks before RST",
-             name, tx_clocks, rst_clocks, rst_last - tx_last);
+    check(tx_last > rst_last, $sformatf("%s: TX falls at clock %0d, RST at %0d", name, tx_last + 1, rst_last + 1));
+    $display("%s: TX %0d clocks, RST %0d clocks, SEL %0d clocks, TX falls %0d clocks after RST",
+             name, tx_clocks, rst_clocks, sel_clocks, tx_last - rst_last);
   endtask
 
   // the bench's own account of the search
