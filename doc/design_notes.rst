@@ -77,7 +77,7 @@ With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the cha
 
 The first-read deck (benches/first_read.sp) shows how far the whole-column decks' tolerance moves the first read after the shutter. It gives 0.09 to 0.46 counts at reltol 1e-4 with chgtol 1e-18. At reltol 1e-3 with chgtol 1e-18 it gives 0.39, -0.23, -0.60 and -5.7 counts at typical, slow, fast and slow_cold. At reltol 2e-3 with the default chgtol and the time step capped at 1 ns it gives 0.08, 0.45, -1.0 and -8.2 counts, and capped at 0.5 ns -6.4 counts at slow_cold. The whole column at reltol 2e-3, the decks' own tolerance, puts the first read -10, -10, -16 and 13 counts off the last dark read.
 
-Tighter settings cost more than CI can carry. Over the first 10.5 us of a read at typical, reltol 2e-3 took 4.8 CPU minutes, while reltol 1e-3 with chgtol 1e-18 had not finished after 13.5. At the tighter settings the Icarus shim also reported a time reversal within the first 100 ns, while RST_N still held the sequencer. The whole-column decks therefore keep reltol 2e-3 and the default chgtol. The supply-ripple deck takes its second dark read as the reference, and the first read's agreement with the steady dark level is judged on the first-read deck (first_read_pixel row). The comparison of the whole column at reltol 1e-4 is listed in signoff/pending.
+Tighter settings cost more than CI can carry. Over the first 10.5 us of a read at typical, reltol 2e-3 took 4.8 CPU minutes, while reltol 1e-3 with chgtol 1e-18 had not finished after 13.5. At the tighter settings the Icarus shim also reported a time reversal within the first 100 ns, while RST_N still held the sequencer. The whole column with a shutter and two dark reads at typical, at reltol 1e-4 with chgtol 1e-18, gave codes of 1 and 1, where the same deck at reltol 2e-3 gave -10 and 0. So the later read agrees within one count, while the first read is 11 counts off at the looser tolerance. The tight run took about 130 CPU minutes, some eight times the loose one, and the Icarus shim reported ten time reversals, three while RST_N held the sequencer, four at the reset trips of the two reads and three elsewhere in the reads. The codes of the tight run are therefore not clean either. The whole-column decks keep reltol 2e-3 and the default chgtol, the supply-ripple deck takes its second dark read as the reference, and the first read's agreement with the steady dark level is judged on the first-read deck (first_read_pixel row).
 
 Sense-node gate too large for the noise at the crossings
 --------------------------------------------------------
@@ -103,4 +103,8 @@ benches/first_read.sp reproduces it in under a minute a corner. It runs the pixe
 
 The shutter now repeats a read's pixel sequence after emptying the photodiode: RST and TX together, RST alone, 30 clocks with the sense node floating, then TX for a read's transfer time. The first read lies 0.09 to 0.46 counts from the third at the four corners in the same deck, which is the first_read_pixel row. The deck runs at a tolerance that the whole-column decks cannot afford (Charge tolerance let the spilled charge wander).
 
+Supply-ripple reads are limited by the decks' tolerance
+-------------------------------------------------------
+
+The supply-ripple deck takes its second dark read as the reference and reads two dark reads on 10 mV of 100 kHz ripple. At reltol 2e-3 it gave 19.9 e- at typical, 46.9 e- at slow and 11.0 e- at slow_cold. At fast the rippled reads were 98, 661 and 94 counts and the 200 e- read lay below the dark reads, and the same deck with no ripple (``signoff sim signoff/column.toml psrr --corner fast --at ripple_mv=0``) gave 98, 661 and 98. So the split of the rippled reads at fast comes from the simulation and not from the supply. The first-read deck with its read period p set to 17.5 us, as in the supply-ripple deck, shows the same thing on the pixel alone. At reltol 2e-3 its steady reads differ by 36 counts at typical and -28 counts at fast, and the photodiode's level before the reads alternates between two values. At reltol 1e-4 with chgtol 1e-18 they differ by at most 0.28 counts at every corner. The bench photodiode is a floating node of well under a femtofarad, so a small error in the charge that TX spills into it moves its level by tens of millivolts. The supply-ripple row stays open until the whole-column decks can run at a tolerance that holds the photodiode's charge, or the bench photodiode becomes a model that empties completely as a pinned photodiode does.
 

@@ -101,7 +101,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The ramp's held reset level followed VDDA by 0.13 to 0.15 while the column followed it by 0.27 to 0.37 and the running ramp by 0.40, which left 27 to 42 e- of ripple error.
      - serious
      - The reset taps hang from two pmos diodes below VDDA and follow it by 0.29 to 0.31, and the ramp capacitor's split puts about 0.3 of it on the running ramp.
-     - An AC run of the pixel, comparator and ramp in reset at 100 kHz at the four corners. The supply-ripple deck at every corner, against a steady unrippled dark read.
+     - An AC run of the pixel, comparator and ramp in reset at 100 kHz at the four corners (held_level_tracking row). The supply-ripple deck at every corner, against its second dark read. Its figure is not met, and a run with no ripple at fast gives the same 563-count split as with ripple, so the deck's tolerance and not the supply sets it (design notes).
    * - D4
      - The ramp dropped 7 to 17 mV when RAMP_RST opened, so the reset trip landed at count 123 to 127 of 128 at slow.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The whole-column decks used a relative tolerance of 2e-3, and no run showed the codes converged.
      - serious
      - Not mended. The first-read deck shows the tolerance's effect in under a minute a corner: 0.09 to 0.46 counts at reltol 1e-4 with chgtol 1e-18, up to -5.7 counts at 1e-3 with chgtol 1e-18, and up to -8.2 counts at the decks' 2e-3 (design notes). The whole-column decks keep reltol 2e-3, because reltol 1e-3 with chgtol 1e-18 made a read more than 2.8 times as long. Rows that compare steady reads use reads after the first.
-     - The first-read deck at the four corners with both tolerances. The whole column at reltol 1e-4 is listed in signoff/pending.
+     - The first-read deck at the four corners with both tolerances. The whole column with two dark reads at typical gave codes 1 and 1 at reltol 1e-4 with chgtol 1e-18, and -10 and 0 at 2e-3, so only the later read agrees within one count (design notes).
    * - D7
      - The sequencer bench measured the search from 1.01 us after the release of RST_N, and the worst case allowed 13.01 us.
      - serious
