@@ -90,7 +90,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D1
      - A whole-column read cost about 10 CPU minutes, most of its time points set by the four breakpoints of every period of the 100 MHz pulse clock, so CI needed about 100 minutes on a 2-core machine.
      - serious
-     - The bench clock is a sine from 500 Ohm that the sequencer's input squares, with the time step capped at 2 ns, and every deck starts with a shutter instead of leading reads. A 3 us stretch took 4757 time points instead of 10488. The budget of 30 minutes and 150 CPU minutes is not reached (README.md, Run times).
+     - The bench clock is a sine from 500 Ohm that the sequencer's input squares, with the time step capped at 2 ns, and every deck starts with a shutter instead of leading reads. A 3 us stretch took 4757 time points instead of 10488. The ramp's two-phase clock sets most of the remaining time points, and gating it outside the conversions is not tried yet (design notes). The budget of 30 minutes and 150 CPU minutes is not reached (README.md, Run times).
      - The first 3 us of a read with either clock, run alone. The README records the CPU time of the whole-column decks in the clean-clone run.
    * - D2
      - The bench photodiode sat 0.9 V below the sense node, so the first read's dark code was 14 to 112 counts off the steady one, which failed the function row at slow and the supply-ripple row.
