@@ -53,7 +53,7 @@ Clock breakpoints set the cost of a read
 
 A pulse clock with 100 ps edges puts four breakpoints in every period. After each breakpoint ngspice restarts from a step of a tenth of the distance to the next one, so every clock edge cost about 14 time points, 28 of the 35 points in a clock period. The bench clock is now a 100 MHz sine from a 500 Ohm source, which has no breakpoints, and the whole-column decks cap the time step at 2 ns. The sequencer's input bridge squares it at half VDDD, so each clock edge lands within one time step of its crossing. A 3 us stretch of the start of a read took 4757 time points instead of 10488 and half the CPU time. The remaining points follow the digital events at every clock edge and the edges of PH1 and PH2.
 
-Most of them come from PH1 and PH2. The column deck cut to its first 2.5 us took 3329 time points up to 2.1 us at typical. With DIV_RST_N held low, so that the ramp's two-phase clock stops while the sequencer's clock runs, the same stretch took 1204, and with no clock at all 1130. Each edge of PH1 or PH2 passes a level shifter into the ramp's switches and restarts the time step from about 70 ps. The ramp clock runs through every phase of a read, although only the two conversions and the settling before them need the ramp's slope. Gating PH1 and PH2 outside those phases would cut the time points of a read and the power of the ramp clock, provided that the ramp's reference loop holds its level while the clock stops. This has not been tried.
+Most of them come from PH1 and PH2. The column deck cut to its first 2.5 us took 3329 time points up to 2.1 us at typical. With DIV_RST_N held low, so that the ramp's two-phase clock stops while the sequencer's clock runs, the same stretch took 1204, and with no clock at all 1130. Each edge of PH1 or PH2 passes a level shifter into the ramp's switches and restarts the time step from about 70 ps. The ramp clock runs through every phase of a read, although only the two conversions and the settling before them need the ramp's slope. Gating PH1 and PH2 outside those phases would cut the time points of a read and the power of the ramp clock, provided that the ramp's reference loop holds its level while the clock stops. With the switched capacitor idle, the reference branch would charge the summing node and drive the loop amplifier away, so the loop would have to be opened and its gate line held during the gap. This has not been tried.
 
 Ramp's held level did not follow the supply
 -------------------------------------------
