@@ -1,7 +1,7 @@
 whole column with its sequencer, a dark read, a read of 200 e- and two dark reads at trim code 32
 * RST_N is released 1 us after the supplies, the shutter empties the
 * photodiode, then come a dark read, a read of 200 e- and two dark reads.
-.param release=1u shutter=1.2u first_read=4.1u read_period=15.8u transfer=4.96u
+.param release=1u shutter=1.2u first_read=4.1u read_period=15.8u transfer=4.96u trim_write=1
 .include $ROOT/benches/column_bench.inc
 
 * supplies rise in 100 ns, because a step stopped the start at slow

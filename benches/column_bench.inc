@@ -1,7 +1,7 @@
-* bench around the whole column: TRIM_WR is held at the release of RST_N, so
-* no search runs, one shutter empties the photodiode, and READ rises every
-* read_period from first_read. The deck sets the parameters, VDDA and the
-* packet.
+* bench around the whole column: with trim_write 1 TRIM_WR is held at the
+* release of RST_N, so no search runs. One shutter empties the photodiode,
+* and READ rises every read_period from first_read. The deck sets the
+* parameters, VDDA and the packet.
 .include $ROOT/spice/logic_pins.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/photodiode.inc
@@ -21,7 +21,7 @@ vdiv div_source 0 pwl(0 0 10n 0 10.1n {vddd})
 rdiv div_source div_rst_n 500
 vrst rst_source 0 pwl(0 0 {release} 0 {release + 0.1n} {vddd})
 rrst rst_source rst_n 500
-vwr wr_source 0 pwl(0 {vddd} {release + 0.1u} {vddd} {release + 0.1u + 0.1n} 0)
+vwr wr_source 0 pwl(0 {vddd*trim_write} {release + 0.1u} {vddd*trim_write} {release + 0.1u + 0.1n} 0)
 rwr wr_source trim_wr 500
 
 * trim code 32

@@ -6,7 +6,7 @@ whole column on a rippled 3.3 V supply, dark reads and a read of 200 e-
 * shutter lies up to 16 counts off the later ones. 17.5 us is 1.75 ripple
 * periods, so the rippled reads start at 0 and 270 degrees, a quadrature
 * pair.
-.param release=1u shutter=1.2u first_read=4.1u read_period=17.5u transfer=4.96u ripple_mv=10
+.param release=1u shutter=1.2u first_read=4.1u read_period=17.5u transfer=4.96u trim_write=1 ripple_mv=10
 .param ripple_start={first_read + 2*read_period} ripple_end={first_read + 4*read_period}
 .include $ROOT/benches/column_bench.inc
 

@@ -3,9 +3,11 @@ package require Tcl 8.6
 namespace eval power {
     # The read deck requests a shutter, then a read. One row runs from the
     # shutter request to the next read request, as a row of an array holds
-    # one read and the shutter of another row.
+    # one read and the shutter of another row. The read follows the shutter
+    # closely, so that the row holds few idle clocks, where the column decks
+    # start their first read later for the ramp to settle.
     variable shutter_start 1.2e-6
-    variable first_read 4.1e-6
+    variable first_read 3.1e-6
     variable read_period 15.8e-6
     variable clock_hz 100e6
     variable read_clocks 1568
@@ -241,7 +243,7 @@ proc power::measure_analog {root folder header counter_deck} {
     set stop [expr {$row_end + 0.1e-6}]
     set deck [file join $folder read.sp]
     write_text $deck [string cat $header [subst -nocommands {
-.param release=1u shutter=$shutter_start first_read=$first_read read_period=$read_period transfer=4.96u
+.param release=1u shutter=$shutter_start first_read=$first_read read_period=$read_period transfer=4.96u trim_write=1
 .include column_bench.inc
 vdda vdda 0 pwl(0 0 100n {vdd})
 

@@ -2,10 +2,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure power.tcl]
 source [file join $root tests check.tcl]
 
-# one row of 1870 clocks: 126 idle, 1744 in a read or a shutter, 833 counted
+# one row of 1770 clocks: 26 idle, 1744 in a read or a shutter, 833 counted
 set rows [power::row_clocks]
-check row_clocks {$rows == 1870} {$rows clocks}
-set expected [expr {(100.0 * 126 + 300.0 * 1744 + (500.0 - 50.0) * 833) / 1870 * 0.1}]
+check row_clocks {$rows == 1770} {$rows clocks}
+set expected [expr {(100.0 * 26 + 300.0 * 1744 + (500.0 - 50.0) * 833) / 1770 * 0.1}]
 set measured [power::logic_uw 100 300 500 50]
 check logic_power {abs($measured / $expected - 1.0) < 1e-9} {$measured against $expected uW}
 

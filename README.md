@@ -32,11 +32,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | trim_cover_high | at least 1.0 | 1.332 | ramp |
 | trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.703 % (worst of 8 samples) | ramp |
 | supply_ripple | at most 20 e- | 19.9 e- (46.9 e- at slow, no figure at fast), not met | psrr |
-| power | at most 400 uW | 304.2 uW (VDDA 187.7 uW, VDDD 116.5 uW, of which the logic 115.0 uW) | power |
+| power | at most 400 uW | 304.2 uW (VDDA 187.7 uW, VDDD 116.5 uW, of which the logic 115.0 uW), 308.7 uW after the change below | power |
 | pixel_loop | at least 60 deg | 96.2 deg | pixel_loop |
 | comparator_loop | at least 60 deg | 95.5 deg | comparator_loop |
 | ramp_loop | at least 60 deg | 96.7 deg | ramp_loop |
-| startup | 0.5 to 2.0 | 1.037 | startup (whole column with its sequencer) |
+| startup | 0.5 to 2.0 | 1.037 (1.0374 after the change below) | startup (whole column with its sequencer) |
 | logic_bench | 0 failures | 0 | logic (Icarus) |
 | search_time | at most 12 us | 11.887 us (worst case the sequencer allows) | logic (Icarus) |
 | reset_unknowns | 0 | 0 | logic (Icarus) |
@@ -45,6 +45,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -5.19 counts (worst of 8 samples) | comparator |
 | reset_trip (own row) | at least 32 counts over 8 mismatch samples | 38.2 counts (worst of 8 samples) | reset_trip |
 | dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.184 mV (worst of 8 samples) | cg |
+
+Two benches changed after that run, and each was run again with `signoff sim signoff/column.toml BENCH` at its corners. The startup deck now takes its clock and sources from benches/column_bench.inc, which moved its figures by under 0.05 % (1.0374, 0.92575, 1.145 and 0.92175 at typ, slow, fast and slow_cold, schematic). The power command's read now follows the shutter by 1.9 us instead of 2.9 us, so that the row holds 26 idle clocks and not 126, which gives 308.7 uW at typical (VDDA 188.7 uW, VDDD 120.0 uW, of which the logic 118.5 uW, schematic). The clean-clone run did not cover these two changes.
 
 In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met (doc/crossings.rst). The function and dark-level rows are met at all four corners. The supply-ripple row is not met. The whole-column decks run at reltol 2e-3, where the dark reads of the supply-ripple deck scatter by as much as the row allows, and at fast a run with no ripple gives the same error as with ripple (design notes). The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints.
 
