@@ -170,7 +170,7 @@ Electronic shutter
 
 A shutter empties the photodiode and starts its exposure, which the transfer phase of the next read ends. SEL, RST and TX first rise together, so the charge of the photodiode flows into the sense node while the reset loop, closed through the column, holds the sense node at its reset level. TX stays high for as long as the transfer phase of a read. TX then falls, the sense node is reset again, and RST opens. After 30 clocks TX rises once more for a read's transfer time with the sense node floating, as in a read, and the exposure starts when it falls. A shutter takes 176 clocks (1.76 us), after which the sequencer is idle.
 
-The second transfer is there because TX spills part of its channel charge back into the photodiode when it opens, and that part depends on whether the sense node is held or floating. A shutter that ended with TX opening on the held sense node left the first read 3 to 10 counts off the steady dark level. With the second transfer the first read lies within half a count of the later ones in the first-read deck (first_read_pixel row).
+The second transfer is there because TX spills part of its channel charge back into the photodiode when it opens, and that part depends on whether the sense node is held or floating. A shutter that ended with TX opening on the held sense node left the first read 3 to 10 counts off the steady dark level in the first-read deck (benches/first_read.sp, schematic with the extracted comparator core). With the second transfer the first read lies within half a count of the later ones in the first-read deck (first_read_pixel row).
 
 .. list-table::
    :header-rows: 1
