@@ -60,9 +60,10 @@ xlogic clk rst_n div_rst_n read step shutter trim_wr trim_in5 trim_in4 trim_in3 
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + code_valid cal_done cal_fail vddd 0 column_logic_pins
 
-* reltol 2e-3 and the default chgtol keep a read near 8 CPU minutes. At
-* this tolerance the first read after the shutter lies 10 to 16 counts off
-* the later dark reads, where the pixel deck at reltol 1e-4 and chgtol 1e-18
-* puts it within half a count (design notes).
+* The charge that TX spills into the photodiode is a few hundred electrons,
+* far below the default chgtol of 1e-14 C, so that tolerance lets it wander
+* by tens of counts from read to read. chgtol 1e-18 holds it, and with it
+* reltol 2e-3 gave the same two dark codes at typical as reltol 1e-4
+* (design notes).
 * XSPICE would otherwise cut trtol to 1 and triple the time points.
-.option reltol=2e-3 xtrtol=7
+.option reltol=2e-3 chgtol=1e-18 xtrtol=7

@@ -2,8 +2,8 @@ whole column on a rippled 3.3 V supply, dark reads and a read of 200 e-
 * RST_N is released 1 us after the supplies and the shutter empties the
 * photodiode. Reads start every 17.5 us: two dark reads, two dark reads on
 * 10 mV of 100 kHz ripple, and a read of 200 e-. The second dark read is the
-* reference, because at the deck's tolerance the first read after the
-* shutter lies up to 16 counts off the later ones. 17.5 us is 1.75 ripple
+* reference, because the first read after the shutter can lie a few counts
+* off the later ones (design notes). 17.5 us is 1.75 ripple
 * periods, so the rippled reads start at 0 and 270 degrees, a quadrature
 * pair.
 .param release=1u shutter=1.2u first_read=4.1u read_period=17.5u transfer=4.96u trim_write=1 ripple_mv=10

@@ -13,41 +13,49 @@ rsel selsrc sel 1k
 vaz azsrc 0 pwl(0 {vdd} 5.5u {vdd} 5.501u 0)
 raz azsrc az 1k
 
-* ramp clock, clk/8 in two non-overlapping phases
-vph1 ph1src 0 pulse(0 {vdd} 2n 1n 1n 34n 80n)
+* ramp clock, clk/32 in two non-overlapping phases of 15 clocks each, as the sequencer makes them
+vph1 ph1src 0 pulse(0 {vdd} 10n 1n 1n 149n 320n)
 rph1 ph1src ph1 1k
-vph2 ph2src 0 pulse(0 {vdd} 42n 1n 1n 34n 80n)
+vph2 ph2src 0 pulse(0 {vdd} 170n 1n 1n 149n 320n)
 rph2 ph2src ph2 1k
 
 * v_az until 6 us, v_start from then on
 vstart startsrc 0 pwl(0 0 6u 0 6.001u {vdd})
 rstart startsrc start 1k
 
-* The two reset sources are in series. The trial source stays high after its six pulses, and the sweep
-* source pulls the sum low for each ramp of the sweep.
+* The three reset sources are in series. The trial source stays high after its six pulses, the sweep
+* source pulls the sum low for each ramp of the sweep and then stops, and the last source releases one long ramp.
 * six trials at code 63, the largest excursion, from 8 us, 8 clocks of reset and 184 of ramp each
 vtrial trialsrc 0 pulse({vdd} 0 8.08u 1n 1n 1.839u 1.92u 6)
-* then 64 slots from 19.76 us, 8 clocks of reset and 48 of ramp each, short to keep the run near 3 CPU minutes
-vsweep rstsrc trialsrc pulse(0 {-vdd} 19.84u 1n 1n 0.479u 0.56u)
+* then 64 slots from 19.76 us, 8 clocks of reset and 56 of ramp each, short to keep the run near 2 CPU minutes
+vsweep sweepsrc trialsrc pulse(0 {-vdd} 19.84u 1n 1n 0.559u 0.64u 64)
+* last, one ramp of 160 clocks at code 32 from 61.12 us, for its linearity
+vlinear rstsrc sweepsrc pwl(0 0 61.12u 0 61.121u {-vdd})
 rrst rstsrc rst 1k
 
 * the sweep counts the code down from 63 to 0, one code a slot, so that any drift left from start-up lowers the steps it reports
-vtrim0 trim0src 0 pulse({vdd} 0 20.32u 1n 1n 0.559u 1.12u)
+* The code pulses end with the sweep, and the sources in series with the five lower bits then hold code 32.
+vtrim0 trim0sweep 0 pulse({vdd} 0 20.4u 1n 1n 0.639u 1.28u 32)
+vcode0 trim0src trim0sweep pwl(0 0 60.72u 0 60.721u {-vdd})
 rtrim0 trim0src trim0 1k
-vtrim1 trim1src 0 pulse({vdd} 0 20.88u 1n 1n 1.119u 2.24u)
+vtrim1 trim1sweep 0 pulse({vdd} 0 21.04u 1n 1n 1.279u 2.56u 16)
+vcode1 trim1src trim1sweep pwl(0 0 60.72u 0 60.721u {-vdd})
 rtrim1 trim1src trim1 1k
-vtrim2 trim2src 0 pulse({vdd} 0 22u 1n 1n 2.239u 4.48u)
+vtrim2 trim2sweep 0 pulse({vdd} 0 22.32u 1n 1n 2.559u 5.12u 8)
+vcode2 trim2src trim2sweep pwl(0 0 60.72u 0 60.721u {-vdd})
 rtrim2 trim2src trim2 1k
-vtrim3 trim3src 0 pulse({vdd} 0 24.24u 1n 1n 4.479u 8.96u)
+vtrim3 trim3sweep 0 pulse({vdd} 0 24.88u 1n 1n 5.119u 10.24u 4)
+vcode3 trim3src trim3sweep pwl(0 0 60.72u 0 60.721u {-vdd})
 rtrim3 trim3src trim3 1k
-vtrim4 trim4src 0 pulse({vdd} 0 28.72u 1n 1n 8.959u 17.92u)
+vtrim4 trim4sweep 0 pulse({vdd} 0 30u 1n 1n 10.239u 20.48u 2)
+vcode4 trim4src trim4sweep pwl(0 0 60.72u 0 60.721u {-vdd})
 rtrim4 trim4src trim4 1k
-vtrim5 trim5src 0 pulse({vdd} 0 37.68u 1n 1n 17.919u 35.84u)
+vtrim5 trim5src 0 pulse({vdd} 0 40.24u 1n 1n 20.479u 40.96u)
 rtrim5 trim5src trim5 1k
 
 .control
 save v(ramp)
-tran 10n 55.65u 0 40n
+tran 10n 62.72u 0 40n
 
 meas tran level_az find v(ramp) at=5.999u
 meas tran level_start find v(ramp) at=7.999u
@@ -74,16 +82,16 @@ while trial <= 6
   let trial = trial + 1
 end
 
-* slope between counts 24 and 48 of each ramp, a whole number of clk/8 periods
+* slope between counts 24 and 56 of each ramp, one clk/32 period
 let slope = vector(64)
 let slot = 0
 while slot < 64
-  let t_first = 19.76e-6 + slot * 0.56e-6 + 0.08e-6 + 0.24e-6
-  let t_last = t_first + 0.24e-6
+  let t_first = 19.76e-6 + slot * 0.64e-6 + 0.08e-6 + 0.24e-6
+  let t_last = t_first + 0.32e-6
   meas tran first find v(ramp) at=$&t_first
   meas tran last find v(ramp) at=$&t_last
   let code = 63 - slot
-  let slope[code] = 1e-3 * (last - first) / 0.24e-6
+  let slope[code] = 1e-3 * (last - first) / 0.32e-6
   let slot = slot + 1
 end
 
@@ -100,5 +108,22 @@ echo "code0_to_target = $&code0_to_target"
 echo "code63_to_target = $&code63_to_target"
 echo "min_step_pct = $&min_step_pct"
 echo "slope32_mv_per_us = $&slope32_mv_per_us"
+
+* peak deviation of the code-32 ramp from its straight-line fit over counts 24 to 152, sampled every 5 ns
+let sample_count = 257
+let offset = vector(sample_count)
+let ramp_level = vector(sample_count)
+let k = 0
+while k < sample_count
+  let t_sample = 61.36e-6 + k * 5e-9
+  meas tran sample find v(ramp) at=$&t_sample
+  let ramp_level[k] = sample
+  let k = k + 1
+end
+let centred = offset - mean(offset)
+let fit_slope = mean(centred * ramp_level) / mean(centred * centred)
+let deviation = ramp_level - mean(ramp_level) - fit_slope * centred
+let linearity_uv = 1e6 * vecmax(abs(deviation))
+echo "linearity_uv = $&linearity_uv"
 .endc
 .end

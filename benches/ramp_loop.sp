@@ -25,11 +25,12 @@ rgatep gate xcomparator.gatep 1t noisy=0
 rgaten gate xcomparator.gaten 1t noisy=0
 
 * The switched-capacitor resistor is represented by its mean conductance 2*C_S*f_S, because each of its two
-* halves takes C_S*V(sum) from the summing node once per clk/8 period. This holds well below the clock, and the
-* crossover lies below 1/30 of 12.5 MHz. The resistor is set from C_S at the corner, measured below. The sampling
-* delay, at most one half period (40 ns), is not in the AC model, so its phase at the crossover is subtracted.
+* halves takes C_S*V(sum) from the summing node once per clk/32 period. This holds below the clock, and the
+* crossover lies at 1/8 of 3.125 MHz or below. The resistor is set from C_S at the corner, measured below. The
+* sampling delay, at most one half period (160 ns), is not in the AC model, so its phase at the crossover is
+* subtracted.
 rsc sum 0 1meg
-xcsample csample 0 cap_cmim w=5.1u l=5.1u
+xcsample csample 0 cap_cmim w=10.3u l=10.3u
 vcsample csample 0 dc 0 ac 1
 
 * loop broken at the amplifier's input, dc closed through the inductor
@@ -40,7 +41,7 @@ vinject inject 0 dc 0 ac 1
 .control
 ac lin 1 1meg 1meg
 let cs = abs(i(vcsample)) / (2 * pi * 1e6)
-let rsc_ohm = 1 / (2 * cs * 12.5e6)
+let rsc_ohm = 1 / (2 * cs * 3.125e6)
 set rsc_value = $&rsc_ohm
 alter rsc = $rsc_value
 op
@@ -54,7 +55,7 @@ let phase_deg = 180 / pi * cph(gain)
 meas ac crossover when gain_db=0 fall=1
 meas ac phase_at_crossover find phase_deg at=crossover
 meas ac dc_gain_db find gain_db at=10
-let sampling_deg = 360 * crossover * 40e-9
+let sampling_deg = 360 * crossover * 160e-9
 let phase_margin_deg = 180 + phase_at_crossover - sampling_deg
 let crossover_khz = crossover / 1e3
 echo "phase_margin_deg = $&phase_margin_deg"

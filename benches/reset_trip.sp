@@ -32,10 +32,10 @@ rtx 0 tx_lv 500
 rsel_lo 0 sel_lo_lv 500
 rsel_hi 0 sel_hi_lv 500
 
-* ramp clock, clk/8 in two phases of three clocks each
-vph1 ph1_source 0 pulse(0 {vddd} 10n 100p 100p 29.9n 80n)
+* ramp clock, clk/32 in two phases of 15 clocks each
+vph1 ph1_source 0 pulse(0 {vddd} 10n 100p 100p 149.9n 320n)
 rph1 ph1_source ph1_lv 500
-vph2 ph2_source 0 pulse(0 {vddd} 50n 100p 100p 29.9n 80n)
+vph2 ph2_source 0 pulse(0 {vddd} 170n 100p 100p 149.9n 320n)
 rph2 ph2_source ph2_lv 500
 
 * trim code 32

@@ -25,8 +25,8 @@ rtrim2 high_source trim_in2 500
 rtrim1 0 trim_in1 500
 rtrim0 high_source trim_in0 500
 
-* idle until the read, sampled by the clock edge at 75 ns
-vread read_source 0 pwl(0 0 73.5n 0 73.6n {vddd} 79n {vddd} 79.1n 0)
+* idle until the read, sampled by the clock edge at 205 ns
+vread read_source 0 pwl(0 0 203.5n 0 203.6n {vddd} 209n {vddd} 209.1n 0)
 rread read_source read 500
 rstep 0 step 500
 rshutter 0 shutter 500
@@ -81,36 +81,37 @@ xwclk clk 0 cparasitic c=20f
 save i(vddd) v(vddd) v(cal_done) v(cal_fail) v(rst) v(sel) v(az) v(sel_col) v(tx) v(ramp_rst)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * the resets hold every register, so the run starts from zero
-tran 1n 125n 0 10n uic
+tran 1n 375n 0 10n uic
 
-* Four clocks each, from 2 ns before a rising edge. Any four clocks in a row
-* toggle the ramp clock's divider and its two phases equally often.
-meas tran idle_charge integ i(vddd) from=33n to=73n
-meas tran read_charge integ i(vddd) from=83n to=123n
+* Sixteen clocks each, from 2 ns before a rising edge. Any sixteen clocks in
+* a row hold two edges of the ramp clock and toggle each bit of its divider
+* equally often.
+meas tran idle_charge integ i(vddd) from=33n to=193n
+meas tran read_charge integ i(vddd) from=213n to=373n
 
 * state after the trim load and in the read's reset phase
-meas tran cal_done_v find v(cal_done) at=70n
-meas tran cal_fail_v find v(cal_fail) at=70n
-meas tran trim5_v find v(trim5) at=70n
-meas tran trim4_v find v(trim4) at=70n
-meas tran trim3_v find v(trim3) at=70n
-meas tran trim2_v find v(trim2) at=70n
-meas tran trim1_v find v(trim1) at=70n
-meas tran trim0_v find v(trim0) at=70n
-meas tran rst_idle_v find v(rst) at=70n
-meas tran rst_read_v find v(rst) at=120n
-meas tran sel_read_v find v(sel) at=120n
-meas tran az_read_v find v(az) at=120n
-meas tran sel_col_read_v find v(sel_col) at=120n
-meas tran tx_read_v find v(tx) at=120n
-meas tran ramp_rst_read_v find v(ramp_rst) at=120n
+meas tran cal_done_v find v(cal_done) at=190n
+meas tran cal_fail_v find v(cal_fail) at=190n
+meas tran trim5_v find v(trim5) at=190n
+meas tran trim4_v find v(trim4) at=190n
+meas tran trim3_v find v(trim3) at=190n
+meas tran trim2_v find v(trim2) at=190n
+meas tran trim1_v find v(trim1) at=190n
+meas tran trim0_v find v(trim0) at=190n
+meas tran rst_idle_v find v(rst) at=190n
+meas tran rst_read_v find v(rst) at=370n
+meas tran sel_read_v find v(sel) at=370n
+meas tran az_read_v find v(az) at=370n
+meas tran sel_col_read_v find v(sel_col) at=370n
+meas tran tx_read_v find v(tx) at=370n
+meas tran ramp_rst_read_v find v(ramp_rst) at=370n
 
 let half = v(vddd)[0] / 2
 let trim_code = 32*(trim5_v gt half) + 16*(trim4_v gt half) + 8*(trim3_v gt half) + 4*(trim2_v gt half) + 2*(trim1_v gt half) + (trim0_v gt half)
 let idle_controls = 2*(cal_done_v gt half) + (cal_fail_v gt half) + 4*(rst_idle_v gt half)
 let read_controls = 32*(rst_read_v gt half) + 16*(sel_read_v gt half) + 8*(az_read_v gt half) + 4*(sel_col_read_v gt half) + 2*(tx_read_v gt half) + (ramp_rst_read_v gt half)
-let idle_energy_per_clock = -idle_charge * v(vddd)[0] / 4 * 1e15
-let read_energy_per_clock = -read_charge * v(vddd)[0] / 4 * 1e15
+let idle_energy_per_clock = -idle_charge * v(vddd)[0] / 16 * 1e15
+let read_energy_per_clock = -read_charge * v(vddd)[0] / 16 * 1e15
 echo "trim_code = $&trim_code"
 echo "idle_controls = $&idle_controls"
 echo "read_controls = $&read_controls"

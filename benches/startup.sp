@@ -13,9 +13,9 @@ raz azsrc az 1k
 
 * The clock runs from the start. Its sources and the control levels swing to the final supply at once, so they
 * stand above VDDA during its rise, where the level shifters would follow VDDA.
-vph1 ph1src 0 pulse(0 {vdd} 2n 1n 1n 34n 80n)
+vph1 ph1src 0 pulse(0 {vdd} 10n 1n 1n 149n 320n)
 rph1 ph1src ph1 1k
-vph2 ph2src 0 pulse(0 {vdd} 42n 1n 1n 34n 80n)
+vph2 ph2src 0 pulse(0 {vdd} 170n 1n 1n 149n 320n)
 rph2 ph2src ph2 1k
 
 * v_start, trim code 32

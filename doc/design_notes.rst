@@ -53,7 +53,7 @@ Clock breakpoints set the cost of a read
 
 A pulse clock with 100 ps edges puts four breakpoints in every period. After each breakpoint ngspice restarts from a step of a tenth of the distance to the next one, so every clock edge cost about 14 time points, 28 of the 35 points in a clock period. The bench clock is now a 100 MHz sine from a 500 Ohm source, which has no breakpoints, and the whole-column decks cap the time step at 2 ns. The sequencer's input bridge squares it at half VDDD, so each clock edge lands within one time step of its crossing. A 3 us stretch of the start of a read took 4757 time points instead of 10488 and half the CPU time. The remaining points follow the digital events at every clock edge and the edges of PH1 and PH2.
 
-Most of them come from PH1 and PH2. The column deck cut to its first 2.5 us took 3329 time points up to 2.1 us at typical. With DIV_RST_N held low, so that the ramp's two-phase clock stops while the sequencer's clock runs, the same stretch took 1204, and with no clock at all 1130. Each edge of PH1 or PH2 passes a level shifter into the ramp's switches and restarts the time step from about 70 ps. The ramp clock runs through every phase of a read, although only the two conversions and the settling before them need the ramp's slope. Gating PH1 and PH2 outside those phases would cut the time points of a read and the power of the ramp clock, provided that the ramp's reference loop holds its level while the clock stops. With the switched capacitor idle, the reference branch would charge the summing node and drive the loop amplifier away, so the loop would have to be opened and its gate line held during the gap. This has not been tried.
+Most of them come from PH1 and PH2. The column deck cut to its first 2.5 us took 3329 time points up to 2.1 us at typical. With DIV_RST_N held low, so that the ramp's two-phase clock stops while the sequencer's clock runs, the same stretch took 1204, and with no clock at all 1130. Each edge of PH1 or PH2 passes a level shifter into the ramp's switches and restarts the time step from about 70 ps (Ramp clock set the cost of a read).
 
 Ramp's held level did not follow the supply
 -------------------------------------------
@@ -75,11 +75,64 @@ The bench photodiode floated through 1 TOhm after its release. With the photodio
 Charge tolerance let the spilled charge wander
 ----------------------------------------------
 
-With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the charge that TX spills onto the photodiode, and with it the dark level, changed by up to 100 e- from read to read at the fast corners in the cg deck. The cg deck sets chgtol to 1e-18.
+With ngspice's default chgtol of 1e-14 C, which is some 60000 electrons, the truncation-error control ignores the charge that TX spills onto the photodiode, and with it the dark level. In the cg deck it changed by up to 100 e- from read to read at the fast corners, so the cg deck sets chgtol to 1e-18. The whole-column decks ran at reltol 2e-3 with the default chgtol, and there the first read after the shutter lay -10, -10, -16 and 13 counts off the last dark read at typical, slow, fast and slow_cold.
 
-The first-read deck (benches/first_read.sp) shows how far the whole-column decks' tolerance moves the first read after the shutter. It gives 0.09 to 0.46 counts at reltol 1e-4 with chgtol 1e-18. At reltol 1e-3 with chgtol 1e-18 it gives 0.39, -0.23, -0.60 and -5.7 counts at typical, slow, fast and slow_cold. At reltol 2e-3 with the default chgtol and the time step capped at 1 ns it gives 0.08, 0.45, -1.0 and -8.2 counts, and capped at 0.5 ns -6.4 counts at slow_cold. The whole column at reltol 2e-3, the decks' own tolerance, puts the first read -10, -10, -16 and 13 counts off the last dark read.
+The first-read deck with its read period set to 17.5 us, as in the supply-ripple deck, separates the settings. Its steady reads differ by the counts below (schematic with the extracted comparator core, ``signoff sim`` of each setting at the four corners).
 
-Tighter settings cost more than CI can carry. Over the first 10.5 us of a read at typical, reltol 2e-3 took 4.8 CPU minutes, while reltol 1e-3 with chgtol 1e-18 had not finished after 13.5. At the tighter settings the Icarus shim also reported a time reversal within the first 100 ns, while RST_N still held the sequencer. The whole column with a shutter and two dark reads at typical, at reltol 1e-4 with chgtol 1e-18, gave codes of 1 and 1, where the same deck at reltol 2e-3 gave -10 and 0. So the later read agrees within one count, while the first read is 11 counts off at the looser tolerance. The tight run took about 130 CPU minutes, some eight times the loose one, and the Icarus shim reported ten time reversals, three while RST_N held the sequencer, four at the reset trips of the two reads and three elsewhere in the reads. The codes of the tight run are therefore not clean either. The whole-column decks keep reltol 2e-3 and the default chgtol, the supply-ripple deck takes its second dark read as the reference, and the first read's agreement with the steady dark level is judged on the first-read deck (first_read_pixel row).
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - typ
+     - slow
+     - fast
+     - slow_cold
+   * - reltol 2e-3, default chgtol
+     - 35.7
+     - 0.8
+     - -28.0
+     - -0.2
+   * - reltol 1e-3, default chgtol
+     - 35.4
+     - 0.3
+     - -28.8
+     - -0.2
+   * - reltol 5e-4, default chgtol
+     - 29.4
+     - 0.8
+     - -28.0
+     - 1.5
+   * - reltol 2e-3, chgtol 1e-17
+     - 1.8
+     - -1.1
+     - 6.5
+     - -1.3
+   * - reltol 2e-3, chgtol 1e-18
+     - -0.5
+     - -0.3
+     - 6.2
+     - -1.9
+   * - reltol 1e-3, chgtol 1e-18
+     - -0.2
+     - 0.4
+     - -0.6
+     - 0.4
+
+A tighter reltol alone does not help, while chgtol does. Two other attempts failed. A grid of breakpoints every 100 ps over 17 ns around each TX edge, at reltol 2e-3 and the default chgtol, gave 8.9, 0.4, 16.2 and 0.0 counts. A photodiode with a storage well, an nmos channel under a fixed gate that holds the spilled charge near a pinning level, gave 11.2, 12.7, -8.0 and 4.4 counts at reltol 2e-3. It was not kept.
+
+In the whole column with a shutter and two dark reads, reltol 2e-3 with chgtol 1e-18 gave codes of 1 and 1 at typical, -1 and 1 at fast and 0 and 1 at slow_cold. The same deck at reltol 1e-4 with chgtol 1e-18 had given 1 and 1 at typical, and at the decks' earlier setting it gave -10 and 0. reltol 1e-3 with chgtol 1e-18 gave 1 at typical too, with 131542 time points against 102634 at reltol 2e-3, and a time reversal in the co-simulation's shim. The whole-column decks therefore run at reltol 2e-3 with chgtol 1e-18. At the ramp clock of that time the tighter charge tolerance cost 3.3 times the time points of a read (Ramp clock set the cost of a read).
+
+Ramp clock set the cost of a read
+---------------------------------
+
+At chgtol 1e-18 the column deck's first 4 us at typical took 20834 time points, and its last microsecond, with the sequencer idle after the shutter, took 5053. With DIV_RST_N held low, so that PH1 and PH2 stop, the same stretch took 2884 points and the idle microsecond 501, which is the 2 ns cap on the time step. Each edge of PH1 or PH2 restarts the time step after its bridge's breakpoint and passes a level shifter whose fast nodes the charge tolerance now resolves, so it cost about 90 time points, some 90 % of a read's. The ramp clock now runs at CLK/32 instead of CLK/8, and each half of the switched capacitor is four times larger, so the reference current stays. The same stretch then took 7539 points and the idle microsecond 1667, close to the 1574 points a microsecond of a whole read at the earlier tolerance and clock (31486 points over 20 us).
+
+With the larger switched capacitor alone, the ramp at code 32 deviated from its straight-line fit over counts 24 to 152 by 9.4, 17.7, 5.3 and 7.5 uV at typical, fast, slow and slow_cold, against 0.6, 1.2, 0.6 and 0.6 uV at CLK/8 (ramp bench, linearity_uv). A filter capacitor of 8 pF on the summing node instead of 2 pF left it at 7.9 uV at typical, because the ripple reaches the ramp through the copy of the reference current, outside the loop. The copy mirror's output gate now takes its voltage through a rhigh of 0.5 by 220 um onto a 20 by 20 um cmim, about 0.5 us, which gives 1.1, 1.7, 0.8 and 1.0 uV. The filter delays the bank's start, so the bank settles about 7 us after VDDA rises at typical. The ramp loop's phase margin falls from 96.7 to 85.1 degrees at typical and from 92.8 to 76.3 at fast, because the half-period sampling delay that the ramp_loop deck subtracts is four times longer. The ramp bench takes about 117 CPU seconds a corner instead of about 320.
+
+Co-simulation shim reported time reversals
+------------------------------------------
+
+At chgtol 1e-18 the Icarus shim of d_cosim printed time reversals at fast, 1.7 ps at 32.6 ns while RST_N held the sequencer, and at slow_cold seven of up to 43 ps within the reads. The shim reports a reversal whenever ngspice rejects a time step longer than one unit of the logic's time precision after the logic has advanced, and the precision was 1 ps. The RTL's precision is now 100 ps. The logic has no delays and is clocked every 10 ns, so no clocked decision changes. The column deck's first 300 ns at fast reproduces the report at 1 ps and gives none at 100 ps.
 
 Sense-node gate too large for the noise at the crossings
 --------------------------------------------------------

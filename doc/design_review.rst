@@ -90,8 +90,8 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D1
      - A whole-column read cost about 10 CPU minutes, most of its time points set by the four breakpoints of every period of the 100 MHz pulse clock, so CI needed about 100 minutes on a 2-core machine.
      - serious
-     - The bench clock is a sine from 500 Ohm that the sequencer's input squares, with the time step capped at 2 ns, and every deck starts with a shutter instead of leading reads. A 3 us stretch took 4757 time points instead of 10488. The ramp's two-phase clock sets most of the remaining time points, and gating it outside the conversions is not tried yet (design notes). The budget of 30 minutes and 150 CPU minutes is not reached (README.md, Run times).
-     - The first 3 us of a read with either clock, run alone. The README records the CPU time of the whole-column decks in the clean-clone run.
+     - The bench clock is a sine from 500 Ohm that the sequencer's input squares, with the time step capped at 2 ns, and every deck starts with a shutter instead of leading reads. A 3 us stretch took 4757 time points instead of 10488. The ramp's two-phase clock set most of the remaining time points, about 90 a clock edge at the charge tolerance that D6 needs, so it now runs at CLK/32 with a fourfold switched capacitor and a filter on the copy mirror's gate (design notes, Ramp clock set the cost of a read). The budget of 30 minutes and 150 CPU minutes is not reached (README.md, Run times).
+     - The first 3 us of a read with either bench clock, run alone, and the first 4 us at chgtol 1e-18 with the ramp clock at CLK/8, stopped, and at CLK/32. The README records the CPU time of the whole-column decks in the clean-clone run.
    * - D2
      - The bench photodiode sat 0.9 V below the sense node, so the first read's dark code was 14 to 112 counts off the steady one, which failed the function row at slow and the supply-ripple row.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D6
      - The whole-column decks used a relative tolerance of 2e-3, and no run showed the codes converged.
      - serious
-     - Not mended. The first-read deck shows the tolerance's effect in under a minute a corner: 0.09 to 0.46 counts at reltol 1e-4 with chgtol 1e-18, up to -5.7 counts at 1e-3 with chgtol 1e-18, and up to -8.2 counts at the decks' 2e-3 (design notes). The whole-column decks keep reltol 2e-3, because reltol 1e-3 with chgtol 1e-18 made a read more than 2.8 times as long. Rows that compare steady reads use reads after the first.
-     - The first-read deck at the four corners with both tolerances. The whole column with two dark reads at typical gave codes 1 and 1 at reltol 1e-4 with chgtol 1e-18, and -10 and 0 at 2e-3, so only the later read agrees within one count (design notes).
+     - The default chgtol of 1e-14 C left the charge that TX spills into the photodiode outside the truncation-error control. The whole-column decks now run at reltol 2e-3 with chgtol 1e-18. A tighter reltol alone did not help (design notes, Charge tolerance let the spilled charge wander). The tighter charge tolerance made every edge of the ramp clock cost about 90 time points, so the ramp clock now runs at CLK/32 (D1).
+     - The first-read deck with its read period at 17.5 us at six settings and four corners. The whole column with a shutter and two dark reads gave codes 1 and 1 at typical both at reltol 1e-4 and at reltol 2e-3 with chgtol 1e-18, against -10 and 0 at reltol 2e-3 with the default chgtol. These runs used the ramp clock at CLK/8.
    * - D7
      - The sequencer bench measured the search from 1.01 us after the release of RST_N, and the worst case allowed 13.01 us.
      - serious
@@ -155,7 +155,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - S3
      - Six to eight reads a corner at 6 CPU minutes did not fit CI's budget.
      - serious
-     - A shutter replaces the leading reads, and the clock has no breakpoints (D1). The column deck has four reads and the supply-ripple deck five, because the first read after the shutter is not at the steady dark level at the decks' tolerance (D6). The budget is not reached.
+     - A shutter replaces the leading reads, the clock has no breakpoints, and the ramp clock runs at CLK/32 (D1). The column deck has four reads and the supply-ripple deck five. The budget is not reached.
      - README.md records the wall time and CPU time of the clean-clone run.
    * - S4
      - A shutter before the first read would act on a photodiode that the bench still held.

@@ -1,4 +1,9 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
+
+// The precision is 100 ps because the co-simulation's shim reports a time
+// reversal whenever ngspice rejects a step of more than one precision unit
+// after the logic has advanced. The logic has no delays and is clocked every
+// 10 ns, so the coarser precision changes no clocked decision.
 
 // d_cosim numbers the bits of a vector port from its left end, so both
 // vectors are declared ascending and element k is the bridge's pin k.

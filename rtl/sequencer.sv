@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module sequencer (
   input  logic        CLK,
@@ -87,7 +87,7 @@ module sequencer (
   logic        step_read;
   logic        reset_meta, reset_n;
   logic        divider_meta, divider_reset_n;
-  logic [2:0]  divider;
+  logic [4:0]  divider;
   logic        comp_meta, comp_sync;
   logic        armed, done;
   logic        sensing, trip;
@@ -106,16 +106,16 @@ module sequencer (
     if (!DIV_RST_N) {divider_reset_n, divider_meta} <= 2'b00;
     else            {divider_reset_n, divider_meta} <= {divider_meta, 1'b1};
 
-  // two-phase ramp clock
+  // two-phase ramp clock, CLK/32
   always_ff @(posedge CLK or negedge divider_reset_n)
     if (!divider_reset_n) begin
       divider <= '0;
       PH1 <= 1'b0;
       PH2 <= 1'b0;
     end else begin
-      divider <= divider + 3'd1;
-      PH1 <= (divider + 3'd1) <= 3'd2;
-      PH2 <= (divider + 3'd1) >= 3'd4 && (divider + 3'd1) <= 3'd6;
+      divider <= divider + 5'd1;
+      PH1 <= (divider + 5'd1) <= 5'd14;
+      PH2 <= (divider + 5'd1) >= 5'd16 && (divider + 5'd1) <= 5'd30;
     end
 
   // The state and the controls are clocked only when the state changes, and

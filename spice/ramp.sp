@@ -4,10 +4,11 @@ xsc sum PH1 PH2 VSSA ramp_sc_resistor
 .ends ramp
 
 .subckt ramp_sc_resistor SUM PH1 PH2 VSSA
-* two 40 fF halves in antiphase, 2*k*VDDA*C_S*f_S is about 1.3 uA at 12.5 MHz
-xcsa platea VSSA cap_cmim w=5.1u l=5.1u
-xcsb plateb VSSA cap_cmim w=5.1u l=5.1u
-* minimum switches, to keep their channel charge small against C_S*V
+* Two 160 fF halves in antiphase, 2*k*VDDA*C_S*f_S is about 1.3 uA at 3.125 MHz. The plate's wire and
+* the switches' junctions do not grow with the plate, so the cmim grows a little more than fourfold.
+xcsa platea VSSA cap_cmim w=10.3u l=10.3u
+xcsb plateb VSSA cap_cmim w=10.3u l=10.3u
+* minimum switches, to keep their channel charge small against C_S*V, settle within about 10 ns of a 150 ns phase
 xsuma SUM PH1 platea VSSA sg13_hv_nmos w=0.5u l=0.45u
 xgnda platea PH2 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
 xsumb SUM PH2 plateb VSSA sg13_hv_nmos w=0.5u l=0.45u
@@ -62,7 +63,13 @@ xwsum SUM VSSA cparasitic c=10f
 xcopy srccopy vg VDDA VDDA sg13_hv_pmos w=11.8u l=4u
 xcopyc ncopy vc srccopy VDDA sg13_hv_pmos w=11.8u l=1u
 xndiode ncopy ncopy VSSA VSSA sg13_hv_nmos w=8u l=8u
-xnout bank ncopy VSSA VSSA sg13_hv_nmos w=8u l=8u
+xnout bank copy_gate VSSA VSSA sg13_hv_nmos w=8u l=8u
+* The mirror's gate is filtered, about 0.5 us, because each clk/32 packet drawn from the summing node ripples
+* the copy's current, and the bank's gate capacitance alone left 5 to 18 uV of ripple on the ramp at code 32.
+* The filter delays the bank's start, which at typical is 0.3 V from its level 5 us after the supply's rise
+* and settled 7 us after it.
+xgatefilter ncopy copy_gate VSSA rhigh w=0.5u l=220u
+xgatehold copy_gate VSSA cap_cmim w=20u l=20u
 
 * cascode gate, about 1.3 V below VDDA, leaving 0.4 V across the cells
 xcbias vc vc VDDA VDDA sg13_hv_pmos w=1u l=6u

@@ -117,13 +117,13 @@ module sequencer_tb;
   always @(negedge CLK) begin
     if (phase_check) begin
       if (PH1 === 1'b1 && previous_ph1 === 1'b0) begin
-        check(phase_position == 7, "PH1 period");
+        check(phase_position == 31, "PH1 period");
         phase_position = 0;
       end else begin
         phase_position++;
       end
-      check(PH1 === (phase_position <= 2), "PH1 out of its slot");
-      check(PH2 === (phase_position >= 4 && phase_position <= 6), "PH2 out of its slot");
+      check(PH1 === (phase_position <= 14), "PH1 out of its slot");
+      check(PH2 === (phase_position >= 16 && phase_position <= 30), "PH2 out of its slot");
     end
     previous_ph1 = PH1;
   end
@@ -426,6 +426,7 @@ module sequencer_tb;
     // divider runs from its own reset
     DIV_RST_N = 1'b1;
     repeat (10) @(negedge CLK);
+    while (PH1 !== 1'b0) @(negedge CLK);
     while (PH1 !== 1'b1) @(negedge CLK);
     phase_position = 0;
     phase_check = 1'b1;

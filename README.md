@@ -80,7 +80,8 @@ A whole-column run of one shutter and one dark read at typical (19.9 us simulate
 
 - The whole-column decks run the sequencer in ngspice through d_cosim (Icarus). The pins that drive the level shifters and the pin that takes COMP_LV pass through kit cells at transistor level (sg13g2_buf_2 and sg13g2_buf_1). The clock, the bench-facing inputs and CODE meet the XSPICE bridges directly, because kit cells on them doubled the CPU time of a read and they touch no analog block.
 - The bench clock is a 100 MHz sine from 500 Ohm, which the sequencer's input bridge squares at half VDDD, and the whole-column decks cap the time step at 2 ns. A pulse clock's breakpoints set most of the time steps of a read (design notes).
-- The whole-column decks skip the operating point (`uic`), raise the supplies in 100 ns, release RST_N 1 us later with TRIM_WR held (trim code 32, no search), and start with one shutter. They run at reltol 2e-3 with the default chgtol, where the first read after the shutter lies 10 to 16 counts off the later dark reads, so the rows that compare reads use later ones. The first-read deck checks the shutter at reltol 1e-4 and chgtol 1e-18 on the pixel and the comparator core with bench controls (design notes).
+- The whole-column decks skip the operating point (`uic`), raise the supplies in 100 ns, release RST_N 1 us later with TRIM_WR held (trim code 32, no search), and start with one shutter. They run at reltol 2e-3 with chgtol 1e-18, which holds the few hundred electrons that TX spills into the bench photodiode. The default chgtol let that charge wander by tens of counts from read to read (design notes). The first-read deck checks the shutter at reltol 1e-4 and chgtol 1e-18 on the pixel and the comparator core with bench controls.
+- The RTL's time precision is 100 ps. At 1 ps the co-simulation's shim reported every rejected analog step of a few picoseconds as a time reversal (design notes).
 - The startup row runs the whole column with its sequencer from the rise of VDDA, so PH1 and PH2 reach the ramp through their level shifters, and reads the slope of the search's first trial. The crossings run a ramp-only startup deck with bench clocks.
 - The bench photodiode and its packet are described in `benches/photodiode.inc`. The design notes explain why it keeps the charge that TX spills back.
 - Every deck that contains comparator_core simulates the extraction of its drawn layout (C only). The other blocks are schematics with estimated wire loads.
