@@ -378,6 +378,6 @@ The decks also print figures that no row of the specification judges. The table 
      - 0.288
      - supply_gains
 
-The first-read deck, at reltol 1e-4 and chgtol 1e-18, puts the first dark read after the shutter within half a count of the later dark reads at every corner (first_read_pixel row). The whole-column decks run at reltol 2e-3, where the first read lies 10 to 16 counts off, so the supply-ripple deck takes its second dark read as the reference (design notes). The pedestal and the kick together give 6.0 to 9.9 mV.
+The first-read deck, at reltol 1e-4 and chgtol 1e-18, puts the first dark read after the shutter within half a count of the later dark reads at every corner (first_read_pixel row). The whole-column decks run at reltol 2e-3 with chgtol 1e-18 (design notes). The supply-ripple deck takes its second dark read as the reference.
 
 The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the analog currents of one whole-column row (a shutter, a read and idle clocks) with the energy per clock of the sequencer and of the counter, each simulated from its gate netlist with the kit's cells at transistor level. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.

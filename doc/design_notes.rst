@@ -129,6 +129,13 @@ At chgtol 1e-18 the column deck's first 4 us at typical took 20834 time points, 
 
 With the larger switched capacitor alone, the ramp at code 32 deviated from its straight-line fit over counts 24 to 152 by 9.4, 17.7, 5.3 and 7.5 uV at typical, fast, slow and slow_cold, against 0.6, 1.2, 0.6 and 0.6 uV at CLK/8 (ramp bench, linearity_uv). A filter capacitor of 8 pF on the summing node instead of 2 pF left it at 7.9 uV at typical, because the ripple reaches the ramp through the copy of the reference current, outside the loop. The copy mirror's output gate now takes its voltage through a rhigh of 0.5 by 220 um onto a 20 by 20 um cmim, about 0.5 us, which gives 1.1, 1.7, 0.8 and 1.0 uV. The filter delays the bank's start, so the bank settles about 7 us after VDDA rises at typical. The ramp loop's phase margin falls from 96.7 to 85.1 degrees at typical and from 92.8 to 76.3 at fast, because the half-period sampling delay that the ramp_loop deck subtracts is four times longer. The ramp bench takes about 117 CPU seconds a corner instead of about 320.
 
+First read falls in the ramp bank's settling
+--------------------------------------------
+
+With the ramp clock at CLK/32 and the filter on the copy mirror's gate, the column deck at slow_cold put the first dark read after the shutter 9 counts below the last dark read, and the supply-ripple deck put it 10 counts below its second read, while at typical, slow and fast the supply-ripple deck's first two reads lay within one count (``signoff sim`` of both decks, schematic with the extracted comparator core). The decks release RST_N 1 us after VDDA and start the first read at 4.1 us, so its conversions come about 7.7 us after VDDA rises. At typical the bank has only just settled then (ramp bench), and at slow_cold it settles later. The datasheet asks for RST_N at least 10 us after VDDA. Not mended yet. The decks' shutter and first read have to move behind the bank's settling.
+
+At fast the same column deck's three dark reads gave 2, -3 and 6 counts. The first-read deck at fast shows 6 counts between steady reads at reltol 2e-3 with chgtol 1e-18 and under one count at reltol 1e-3 with chgtol 1e-18, so the decks' reltol still moves the codes at fast.
+
 Co-simulation shim reported time reversals
 ------------------------------------------
 
