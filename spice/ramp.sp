@@ -38,10 +38,11 @@ xcaz tap_az VSSA cap_cmim w=26u l=26u
 xcstart tap_start VSSA cap_cmim w=26u l=26u
 
 * loop amplifier
-* the split tails and the rhigh between the sources set G_m near 5 uS
+* The split tails and the rhigh between the sources set G_m. The rhigh is long enough to keep the
+* crossover under 300 kHz, where the half-period sampling delay of the clk/32 clock costs under 17 degrees.
 xtaila srca VBN VSSA VSSA sg13_hv_nmos w=2u l=4u
 xtailb srcb VBN VSSA VSSA sg13_hv_nmos w=2u l=4u
-xrdeg srca srcb VSSA rhigh w=0.5u l=121u
+xrdeg srca srcb VSSA rhigh w=0.5u l=180u
 xina loada SENSE srca VSSA sg13_hv_nmos w=4u l=2u
 xinb vg vref srcb VSSA sg13_hv_nmos w=4u l=2u
 xloada loada loada VDDA VDDA sg13_hv_pmos w=4u l=4u
