@@ -35,22 +35,24 @@ rrst rstsrc rst 1k
 
 * the sweep counts the code down from 63 to 0, one code a slot, so that any drift left from start-up lowers the steps it reports
 * The code pulses end with the sweep, and the sources in series with the five lower bits then hold code 32.
-vtrim0 trim0sweep 0 pulse({vdd} 0 20.4u 1n 1n 0.639u 1.28u 32)
-vcode0 trim0src trim0sweep pwl(0 0 60.72u 0 60.721u {-vdd})
+* Each code changes 20 ns after its slot's reset begins, because a code change on the reset's edge stopped
+* the run with too small a time step at ff with wcs passives, 3.63 V and -20 C.
+vtrim0 trim0sweep 0 pulse({vdd} 0 20.42u 1n 1n 0.639u 1.28u 32)
+vcode0 trim0src trim0sweep pwl(0 0 60.74u 0 60.741u {-vdd})
 rtrim0 trim0src trim0 1k
-vtrim1 trim1sweep 0 pulse({vdd} 0 21.04u 1n 1n 1.279u 2.56u 16)
-vcode1 trim1src trim1sweep pwl(0 0 60.72u 0 60.721u {-vdd})
+vtrim1 trim1sweep 0 pulse({vdd} 0 21.06u 1n 1n 1.279u 2.56u 16)
+vcode1 trim1src trim1sweep pwl(0 0 60.74u 0 60.741u {-vdd})
 rtrim1 trim1src trim1 1k
-vtrim2 trim2sweep 0 pulse({vdd} 0 22.32u 1n 1n 2.559u 5.12u 8)
-vcode2 trim2src trim2sweep pwl(0 0 60.72u 0 60.721u {-vdd})
+vtrim2 trim2sweep 0 pulse({vdd} 0 22.34u 1n 1n 2.559u 5.12u 8)
+vcode2 trim2src trim2sweep pwl(0 0 60.74u 0 60.741u {-vdd})
 rtrim2 trim2src trim2 1k
-vtrim3 trim3sweep 0 pulse({vdd} 0 24.88u 1n 1n 5.119u 10.24u 4)
-vcode3 trim3src trim3sweep pwl(0 0 60.72u 0 60.721u {-vdd})
+vtrim3 trim3sweep 0 pulse({vdd} 0 24.9u 1n 1n 5.119u 10.24u 4)
+vcode3 trim3src trim3sweep pwl(0 0 60.74u 0 60.741u {-vdd})
 rtrim3 trim3src trim3 1k
-vtrim4 trim4sweep 0 pulse({vdd} 0 30u 1n 1n 10.239u 20.48u 2)
-vcode4 trim4src trim4sweep pwl(0 0 60.72u 0 60.721u {-vdd})
+vtrim4 trim4sweep 0 pulse({vdd} 0 30.02u 1n 1n 10.239u 20.48u 2)
+vcode4 trim4src trim4sweep pwl(0 0 60.74u 0 60.741u {-vdd})
 rtrim4 trim4src trim4 1k
-vtrim5 trim5src 0 pulse({vdd} 0 40.24u 1n 1n 20.479u 40.96u)
+vtrim5 trim5src 0 pulse({vdd} 0 40.26u 1n 1n 20.479u 40.96u)
 rtrim5 trim5src trim5 1k
 
 .control
