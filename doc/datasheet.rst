@@ -312,7 +312,7 @@ The preamp's output time constant after auto-zero, from the extracted layout in 
 
 .. include:: characteristics.rst
 
-The decks also print figures that no row of the specification judges. The table gives them from the same run, on the schematic with the extracted comparator core. The trip counts are those of the first dark read after the shutter, and COL's movement is that of the last dark read.
+The decks also print figures that no row of the specification judges. The table gives them from the same run, on the schematic with the extracted comparator core. The trip counts are those of the first dark read after the shutter, and COL's movement is that of the last dark read. The whole-column decks run at reltol 2e-3 with chgtol 1e-18.
 
 .. list-table::
    :header-rows: 1
@@ -324,45 +324,45 @@ The decks also print figures that no row of the specification judges. The table 
      - slow_cold
      - Bench
    * - pedestal, V_AZ less V_START (mV)
-     - 5.15
-     - 4.55
-     - 5.98
-     - 4.11
+     - 4.62
+     - 3.87
+     - 5.63
+     - 3.72
      - ramp
    * - kick of the reset switch (mV)
-     - 2.75
-     - 1.87
-     - 3.93
-     - 1.85
+     - 2.77
+     - 1.89
+     - 3.88
+     - 2.02
      - ramp
    * - reset trip, counts after the ramp's release
-     - 40.8
+     - 40.7
+     - 42.5
      - 41.8
-     - 41.6
-     - 40.2
+     - 44.6
      - column
-   * - first dark read less the last dark read, at reltol 2e-3 (counts)
-     - -10
-     - -10
-     - -16
-     - 13
+   * - first dark read less the last dark read (counts)
+     - 0
+     - 1
+     - -3
+     - -3
      - column
    * - first dark read after the bright read less the last dark read (counts)
-     - 2
-     - 3
-     - -1
-     - 5
+     - 0
+     - 4
+     - -8
+     - 7
      - column
    * - COL's movement over the 80 ns before the reset conversion (uV)
-     - 509
-     - 431
-     - 308
-     - 175
+     - 501
+     - 435
+     - 525
+     - 413
      - column
    * - COL's movement over the 300 ns before the signal conversion (uV)
      - 3
-     - 4
-     - 4
+     - 3
+     - 5
      - 1
      - column
    * - supply gain at 100 kHz, column in hold
@@ -372,12 +372,12 @@ The decks also print figures that no row of the specification judges. The table 
      - 0.271
      - supply_gains
    * - supply gain at 100 kHz, ramp held in reset
-     - 0.295
+     - 0.296
      - 0.310
      - 0.293
      - 0.288
      - supply_gains
 
-The first-read deck, at reltol 1e-4 and chgtol 1e-18, puts the first dark read after the shutter within half a count of the later dark reads at every corner (first_read_pixel row). The whole-column decks run at reltol 2e-3 with chgtol 1e-18 (design notes). The supply-ripple deck takes its second dark read as the reference.
+The first-read deck, at reltol 1e-4 and chgtol 1e-18, puts the first dark read after the shutter within half a count of the later dark reads at every corner (first_read_pixel row). The supply-ripple deck takes its second dark read as the reference. The pedestal and the kick together give 5.7 to 9.5 mV.
 
 The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the analog currents of one whole-column row (a shutter, a read and idle clocks) with the energy per clock of the sequencer and of the counter, each simulated from its gate netlist with the kit's cells at transistor level. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.

@@ -120,7 +120,7 @@ The first-read deck with its read period set to 17.5 us, as in the supply-ripple
 
 A tighter reltol alone does not help, while chgtol does. Two other attempts failed. A grid of breakpoints every 100 ps over 17 ns around each TX edge, at reltol 2e-3 and the default chgtol, gave 8.9, 0.4, 16.2 and 0.0 counts. A photodiode with a storage well, an nmos channel under a fixed gate that holds the spilled charge near a pinning level, gave 11.2, 12.7, -8.0 and 4.4 counts at reltol 2e-3. It was not kept.
 
-In the whole column with a shutter and two dark reads, reltol 2e-3 with chgtol 1e-18 gave codes of 1 and 1 at typical, -1 and 1 at fast and 0 and 1 at slow_cold. The same deck at reltol 1e-4 with chgtol 1e-18 had given 1 and 1 at typical, and at the decks' earlier setting it gave -10 and 0. reltol 1e-3 with chgtol 1e-18 gave 1 at typical too, with 131542 time points against 102634 at reltol 2e-3, and a time reversal in the co-simulation's shim. The whole-column decks therefore run at reltol 2e-3 with chgtol 1e-18. At the ramp clock of that time the tighter charge tolerance cost 3.3 times the time points of a read (Ramp clock set the cost of a read).
+In the whole column with a shutter and two dark reads, reltol 2e-3 with chgtol 1e-18 gave codes of 1 and 1 at typical, -1 and 1 at fast and 0 and 1 at slow_cold. The same deck at reltol 1e-4 with chgtol 1e-18 had given 1 and 1 at typical, and at the decks' earlier setting it gave -10 and 0. reltol 1e-3 with chgtol 1e-18 gave 1 at typical too, with 131542 time points against 102634 at reltol 2e-3, and a time reversal in the co-simulation's shim. The whole-column decks therefore run at reltol 2e-3 with chgtol 1e-18. At the ramp clock of that time the tighter charge tolerance cost 3.3 times the time points of a read (Ramp clock set the cost of a read). With the ramp clock at CLK/32, the same deck at typical gave codes of 2 and 0 at reltol 1e-4 and 3 and 2 at reltol 2e-3, both with chgtol 1e-18, in 159962 and 65116 time points. The first read agrees within one count, the second does not.
 
 Ramp clock set the cost of a read
 ---------------------------------
@@ -132,9 +132,9 @@ With the larger switched capacitor alone, the ramp at code 32 deviated from its 
 First read falls in the ramp bank's settling
 --------------------------------------------
 
-With the ramp clock at CLK/32 and the filter on the copy mirror's gate, the column deck at slow_cold put the first dark read after the shutter 9 counts below the last dark read, and the supply-ripple deck put it 10 counts below its second read, while at fast the supply-ripple deck's first two reads agreed, and at typical and slow, in a run without the filter, they lay within one count (``signoff sim`` of both decks, schematic with the extracted comparator core). The decks release RST_N 1 us after VDDA and start the first read at 4.1 us, so its conversions come about 7.7 us after VDDA rises. At typical the bank has only just settled then (ramp bench), and at slow_cold it settles later. The datasheet asks for RST_N at least 10 us after VDDA. Not mended yet. The decks' shutter and first read have to move behind the bank's settling.
+With the ramp clock at CLK/32 and the filter on the copy mirror's gate, the column deck at slow_cold put the first dark read after the shutter 9 counts below the last dark read, and the supply-ripple deck put it 10 counts below its second read, while at fast the supply-ripple deck's first two reads agreed, and at typical and slow, in a run without the filter, they lay within one count (``signoff sim`` of both decks, schematic with the extracted comparator core). The decks release RST_N 1 us after VDDA and start the first read at 4.1 us, so its conversions come about 7.7 us after VDDA rises. At typical the bank has only just settled then (ramp bench), and at slow_cold it settles later. The datasheet asks for RST_N at least 10 us after VDDA. In the clean-clone run, with the ramp loop's degeneration at 180 um (Ramp clock set the cost of a read), the column deck put the first dark read 0, 1, -3 and -3 counts off the last dark read at typical, slow, fast and slow_cold. Not mended yet. The decks' shutter and first read have to move behind the bank's settling.
 
-At fast the same column deck's three dark reads gave 2, -3 and 6 counts. The first-read deck at fast shows 6 counts between steady reads at reltol 2e-3 with chgtol 1e-18 and under one count at reltol 1e-3 with chgtol 1e-18, so the decks' reltol still moves the codes at fast.
+At fast the column deck's three dark reads gave 2, -3 and 6 counts before that change and 3, -2 and 6 in the clean-clone run. The first-read deck at fast shows 6 counts between steady reads at reltol 2e-3 with chgtol 1e-18 and under one count at reltol 1e-3 with chgtol 1e-18, so the decks' reltol still moves the codes at fast.
 
 Co-simulation shim reported time reversals
 ------------------------------------------
@@ -168,5 +168,5 @@ The shutter now repeats a read's pixel sequence after emptying the photodiode: R
 Supply-ripple reads are limited by the decks' tolerance
 -------------------------------------------------------
 
-The supply-ripple deck takes its second dark read as the reference and reads two dark reads on 10 mV of 100 kHz ripple. At reltol 2e-3 it gave 19.9 e- at typical, 46.9 e- at slow and 11.0 e- at slow_cold. At fast the rippled reads were 98, 661 and 94 counts and the 200 e- read lay below the dark reads, and the same deck with no ripple (``signoff sim signoff/column.toml psrr --corner fast --at ripple_mv=0``) gave 98, 661 and 98. So the split of the rippled reads at fast comes from the simulation and not from the supply. The first-read deck with its read period p set to 17.5 us, as in the supply-ripple deck, shows the same thing on the pixel alone. At reltol 2e-3 its steady reads differ by 36 counts at typical and -28 counts at fast, and the photodiode's level before the reads alternates between two values. At reltol 1e-4 with chgtol 1e-18 they differ by at most 0.28 counts at every corner. The bench photodiode is a floating node of well under a femtofarad, so a small error in the charge that TX spills into it moves its level by tens of millivolts. The supply-ripple row stays open until the whole-column decks can run at a tolerance that holds the photodiode's charge, or the bench photodiode becomes a model that empties completely as a pinned photodiode does.
+The supply-ripple deck takes its second dark read as the reference and reads two dark reads on 10 mV of 100 kHz ripple. At reltol 2e-3 it gave 19.9 e- at typical, 46.9 e- at slow and 11.0 e- at slow_cold. At fast the rippled reads were 98, 661 and 94 counts and the 200 e- read lay below the dark reads, and the same deck with no ripple (``signoff sim signoff/column.toml psrr --corner fast --at ripple_mv=0``) gave 98, 661 and 98. So the split of the rippled reads at fast comes from the simulation and not from the supply. The first-read deck with its read period p set to 17.5 us, as in the supply-ripple deck, shows the same thing on the pixel alone. At reltol 2e-3 its steady reads differ by 36 counts at typical and -28 counts at fast, and the photodiode's level before the reads alternates between two values. At reltol 1e-4 with chgtol 1e-18 they differ by at most 0.28 counts at every corner. The bench photodiode is a floating node of well under a femtofarad, so a small error in the charge that TX spills into it moves its level by tens of millivolts. The whole-column decks now run at chgtol 1e-18 (Charge tolerance let the spilled charge wander), and the clean-clone run gives 11.4, 16.1, 9.3 and 6.1 e- at typical, slow, fast and slow_cold.
 

@@ -22,33 +22,31 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | conversion_gain | at least 100 uV/e- | 176.94 uV/e- | cg |
-| function_typ | 50 to 500 LSB | 137 LSB | column |
-| dark_level | -32 to 128 LSB | 0 LSB | column |
+| function_typ | 50 to 500 LSB | 138 LSB | column |
+| dark_level | -32 to 128 LSB | 2 LSB | column |
 | noise | at most 3.0 e- rms | 2.17 e- rms | noise (CDS-weighted .noise estimate) |
 | noise_analog (stretch) | at most 1.5 e- rms | 2.09 e- rms, not met | noise (CDS-weighted .noise estimate) |
 | trim_span_low | at most 0.70 | 0.680 | ramp |
 | trim_span_high | at least 1.30 | 1.310 | ramp |
-| trim_cover_low | at most 1.0 | 0.692 | ramp |
-| trim_cover_high | at least 1.0 | 1.332 | ramp |
-| trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.703 % (worst of 8 samples) | ramp |
-| supply_ripple | at most 20 e- | 19.9 e- (46.9 e- at slow, no figure at fast), not met | psrr |
-| power | at most 400 uW | 304.2 uW (VDDA 187.7 uW, VDDD 116.5 uW, of which the logic 115.0 uW), 308.7 uW after the change below | power |
+| trim_cover_low | at most 1.0 | 0.682 | ramp |
+| trim_cover_high | at least 1.0 | 1.314 | ramp |
+| trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.667 % (worst of 8 samples) | ramp |
+| supply_ripple | at most 20 e- | 11.4 e- (6.1 to 16.1 e- over the four corners) | psrr |
+| power | at most 400 uW | 303.8 uW (VDDA 177.7 uW, VDDD 126 uW, of which the logic 125.6 uW) | power |
 | pixel_loop | at least 60 deg | 96.2 deg | pixel_loop |
 | comparator_loop | at least 60 deg | 95.5 deg | comparator_loop |
-| ramp_loop | at least 60 deg | 96.7 deg | ramp_loop |
-| startup | 0.5 to 2.0 | 1.037 (1.0374 after the change below) | startup (whole column with its sequencer) |
+| ramp_loop | at least 60 deg | 87.8 deg | ramp_loop |
+| startup | 0.5 to 2.0 | 1.017 | startup (whole column with its sequencer) |
 | logic_bench | 0 failures | 0 | logic (Icarus) |
 | search_time | at most 12 us | 11.887 us (worst case the sequencer allows) | logic (Icarus) |
 | reset_unknowns | 0 | 0 | logic (Icarus) |
 | held_level_tracking (own row) | -0.1 to 0.1 | -0.021 | supply_gains |
 | first_read_pixel (own row) | -2 to 2 counts | 0.256 counts | first_read |
-| comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -5.19 counts (worst of 8 samples) | comparator |
-| reset_trip (own row) | at least 32 counts over 8 mismatch samples | 38.2 counts (worst of 8 samples) | reset_trip |
-| dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.184 mV (worst of 8 samples) | cg |
+| comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -5.19 to -0.85 counts over 8 samples | comparator |
+| reset_trip (own row) | at least 32 counts over 8 mismatch samples | 37.3 counts (worst of 8 samples) | reset_trip |
+| dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.184 to -0.168 mV over 8 samples | cg |
 
-Two benches changed after that run, and each was run again with `signoff sim signoff/column.toml BENCH` at its corners. The startup deck now takes its clock and sources from benches/column_bench.inc, which moved its figures by under 0.05 % (1.0374, 0.92575, 1.145 and 0.92175 at typ, slow, fast and slow_cold, schematic). The power command's read now follows the shutter by 1.9 us instead of 2.9 us, so that the row holds 26 idle clocks and not 126, which gives 308.7 uW at typical (VDDA 188.7 uW, VDDD 120.0 uW, of which the logic 118.5 uW, schematic). The clean-clone run did not cover these two changes.
-
-In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met (doc/crossings.rst). The function and dark-level rows are met at all four corners. The supply-ripple row is not met. The whole-column decks run at reltol 2e-3, where the dark reads of the supply-ripple deck scatter by as much as the row allows, and at fast a run with no ripple gives the same error as with ripple (design notes). The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which the sign-off run prints.
+In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met (doc/crossings.rst). Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
 
 ## Tools
 
@@ -72,9 +70,9 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, the whole of CI took 79.3 minutes of wall time and 473 CPU minutes (user and system time of all its processes, from the shell's `times`). One simulation of another deck ran beside it on one core for the whole run. The column configuration's rows took 4705 s. The process list during the run showed about 46 CPU minutes a corner for the supply-ripple deck (five reads) and about 31 for the column deck (four reads), and the supply-ripple decks started only after 26 minutes, when the scheduler reached them. The crossings configuration ran beside it in 764 s. The budget of 30 minutes and 150 CPU minutes is not reached, and on a 2-core machine CI would not finish within its 120 minutes. The pending list says so (ci_budget).
+In the clean-clone run of `.ci/run` on 8 cores, the whole of CI took 59.8 minutes of wall time and 428 CPU minutes (user and system time of all its processes, from the shell's `times`). Other simulations ran beside it during its first 15 minutes. The column configuration's rows took 3528 s, and the crossings configuration ran beside them. The process list showed about 27 to 38 minutes a corner for the column deck (four reads, 122979 time points at typical) and about 40 to 50 for the supply-ripple deck (five reads, 166012 time points at typical). The budget of 30 minutes and 150 CPU minutes is not reached. The pending list says so (ci_budget).
 
-A whole-column run of one shutter and one dark read at typical (19.9 us simulated, benches/column.sp cut to its first read), on one thread with at most one other simulation beside it, took 590 s by ngspice's own count: 36926 time points and 142568 Newton iterations, about 4.1 ms each, 85 % of it in loading the devices, most of that the PSP model's evaluation of some 330 devices. The shutter now lasts 1.76 us and the first read starts at 4.1 us, so this run is 2 us longer than the 17.9 us of the earlier measurement (9.0 CPU minutes).
+The whole-column decks now run at chgtol 1e-18, which holds the photodiode's charge, and the ramp clock runs at CLK/32, which took most of the time points at that tolerance (design notes). A whole-column run of one shutter and two dark reads at typical (35.8 us simulated) took 65116 time points, 1819 a microsecond, against 1574 a microsecond for one shutter and one read at the earlier chgtol and ramp clock. Its CPU time was not recorded.
 
 ## Notes on the benches
 
