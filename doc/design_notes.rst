@@ -127,7 +127,7 @@ Ramp clock set the cost of a read
 
 At chgtol 1e-18 the column deck's first 4 us at typical took 20834 time points, and its last microsecond, with the sequencer idle after the shutter, took 5053. With DIV_RST_N held low, so that PH1 and PH2 stop, the same stretch took 2884 points and the idle microsecond 501, which is the 2 ns cap on the time step. Each edge of PH1 or PH2 restarts the time step after its bridge's breakpoint and passes a level shifter whose fast nodes the charge tolerance now resolves, so it cost about 90 time points, some 90 % of a read's. The ramp clock now runs at CLK/32 instead of CLK/8, and each half of the switched capacitor is four times larger, so the reference current stays. The same stretch then took 7539 points and the idle microsecond 1667, close to the 1574 points a microsecond of a whole read at the earlier tolerance and clock (31486 points over 20 us).
 
-With the larger switched capacitor alone, the ramp at code 32 deviated from its straight-line fit over counts 24 to 152 by 9.4, 17.7, 5.3 and 7.5 uV at typical, fast, slow and slow_cold, against 0.6, 1.2, 0.6 and 0.6 uV at CLK/8 (ramp bench, linearity_uv). A filter capacitor of 8 pF on the summing node instead of 2 pF left it at 7.9 uV at typical, because the ripple reaches the ramp through the copy of the reference current, outside the loop. The copy mirror's output gate now takes its voltage through a rhigh of 0.5 by 220 um onto a 20 by 20 um cmim, about 0.5 us, which gives 1.1, 1.7, 0.8 and 1.0 uV. The filter delays the bank's start, so the bank settles about 7 us after VDDA rises at typical. The ramp loop's phase margin fell from 96.7 to 85.1 degrees at typical and from 92.8 to 76.3 at fast, because the half-period sampling delay that the ramp_loop deck subtracts is four times longer, and in the crossings configuration it fell to 56.8 degrees at ff, 2.97 V and 85 C. The loop amplifier's degeneration rhigh went from 121 to 180 um, which lowers its G_m and the crossover to 260 to 290 kHz at the hot crossings. The margin is then 64.9 to 101.3 degrees at the crossings and 82.0 to 98.7 degrees at the corners (ramp_loop deck). The ramp bench takes about 117 CPU seconds a corner instead of about 320.
+With the larger switched capacitor alone, the ramp at code 32 deviated from its straight-line fit over counts 24 to 152 by 9.4, 17.7, 5.3 and 7.5 uV at typical, fast, slow and slow_cold, against 0.6, 1.2, 0.6 and 0.6 uV at CLK/8 (ramp bench, linearity_uv). A filter capacitor of 8 pF on the summing node instead of 2 pF left it at 7.9 uV at typical, because the ripple reaches the ramp through the copy of the reference current, outside the loop. The copy mirror's output gate now takes its voltage through a rhigh of 0.5 by 220 um onto a 20 by 20 um cmim, about 0.5 us, which gives 1.1, 1.7, 0.8 and 1.0 uV. The filter delays the bank's start, so the bank settled about 7 us after VDDA rose at typical, in a run before the change to the loop's degeneration below. The ramp loop's phase margin fell from 96.7 to 85.1 degrees at typical and from 92.8 to 76.3 at fast, because the half-period sampling delay that the ramp_loop deck subtracts is four times longer, and in the crossings configuration it fell to 56.8 degrees at ff, 2.97 V and 85 C. The loop amplifier's degeneration rhigh went from 121 to 180 um, which lowers its G_m and the crossover to 260 to 290 kHz at the hot crossings. The margin is then 64.9 to 101.3 degrees at the crossings and 82.0 to 98.7 degrees at the corners (ramp_loop deck). The ramp bench takes about 117 CPU seconds a corner instead of about 320.
 
 First read falls in the ramp bank's settling
 --------------------------------------------
