@@ -1,8 +1,8 @@
 dark reset trip of the analog column, one reset conversion driven by bench sources
 * The read starts 4 us after the supplies. From rest the ramp's reference loop drives its summing
-* node to about 2.5 V and recovers through the switched capacitor, so a conversion that starts
-* 5.6 us after the supplies trips 3.6 counts early, and one that starts 7.6 us after them is within
-* half a count of its settled value. The settle keeps its 300 clocks, because the loop and not the
+* node to about 2.5 V and recovers through the switched capacitor. With the ramp clock at clk/8, a
+* conversion that started 5.6 us after the supplies tripped 3.6 counts early, and one that started
+* 7.6 us after them was within half a count of its settled value. This was not measured again at clk/32. The settle keeps its 300 clocks, because the loop and not the
 * settle sets the length of the deck.
 .param start=4u settle=3u
 .param settle_end={start + 0.5u + settle}
@@ -64,8 +64,8 @@ xcolumn pd sn col ramp cal_lo cal_hi comp_lv rst_lv tx_lv sel_lv az_lv sel_col_l
 * the sequencer's input cell on the comparator's output
 xcounter_input comp_lv_buffered comp_lv vddd 0 sg13g2_buf_1
 
-* The ramp clock sets most time steps. At reltol 2e-3 the trip count moves by under 0.3 of a
-* count against 1e-4, and a run costs about 2.5 CPU minutes.
+* With the ramp clock at clk/8, which set most time steps, the trip count moved by under 0.3 of a
+* count at reltol 2e-3 against 1e-4, and a run cost about 2.5 CPU minutes.
 .option reltol=2e-3
 
 .control

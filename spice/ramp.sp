@@ -67,8 +67,8 @@ xndiode ncopy ncopy VSSA VSSA sg13_hv_nmos w=8u l=8u
 xnout bank copy_gate VSSA VSSA sg13_hv_nmos w=8u l=8u
 * The mirror's gate is filtered, about 0.5 us, because each clk/32 packet drawn from the summing node ripples
 * the copy's current, and the bank's gate capacitance alone left 5 to 18 uV of ripple on the ramp at code 32.
-* The filter delays the bank's start, which at typical is 0.3 V from its level 5 us after the supply's rise
-* and settled 7 us after it.
+* The filter delays the bank's start. At typical the bank was 0.3 V from its level 5 us after the supply's
+* rise and settled 7 us after it, measured before xrdeg was lengthened to 180 um.
 xgatefilter ncopy copy_gate VSSA rhigh w=0.5u l=220u
 xgatehold copy_gate VSSA cap_cmim w=20u l=20u
 
