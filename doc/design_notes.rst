@@ -136,6 +136,11 @@ With the ramp clock at CLK/32 and the filter on the copy mirror's gate, the colu
 
 At fast the column deck's three dark reads gave 2, -3 and 6 counts before that change and 3, -2 and 6 in the clean-clone run. The first-read deck at fast shows 6 counts between steady reads at reltol 2e-3 with chgtol 1e-18 and under one count at reltol 1e-3 with chgtol 1e-18, so the decks' reltol still moves the codes at fast.
 
+Ramp bench stopped at one crossing
+----------------------------------
+
+After the ramp clock moved to CLK/32, the ramp bench at ff with wcs passives, 3.63 V and -20 C stopped at 40.24 us with a time step too small at VBN. There all six trim bits changed on the same edge as the slot's reset. The bench now changes the code 20 ns into each reset, which leaves 60 ns before the ramp starts. The run at that crossing then completes, and the ramp rows hold at the four corners and the other three crossings (``signoff sim`` of the ramp bench at each). Why the shared edge stopped the run at that crossing only was not found.
+
 Co-simulation shim reported time reversals
 ------------------------------------------
 

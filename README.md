@@ -72,7 +72,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 In the clean-clone run of `.ci/run` on 8 cores, the whole of CI took 59.8 minutes of wall time and 428 CPU minutes (user and system time of all its processes, from the shell's `times`). Other simulations ran beside it during its first 15 minutes. The column configuration's rows took 3528 s, and the crossings configuration ran beside them. The process list showed 27 to 50 minutes of wall time a corner for the column deck (four reads, 122979 time points at typical) and 40 to 49 for the supply-ripple deck (five reads, 166012 time points at typical). The budget of 30 minutes and 150 CPU minutes is not reached. The pending list says so (ci_budget).
 
-The whole-column decks now run at chgtol 1e-18, which holds the photodiode's charge, and the ramp clock runs at CLK/32, which took most of the time points at that tolerance (design notes). A whole-column run of one shutter and two dark reads at typical (35.8 us simulated) took 65116 time points, 1819 a microsecond, against 1574 a microsecond for one shutter and one read at the earlier chgtol and ramp clock. Its CPU time was not recorded.
+The whole-column decks now run at chgtol 1e-18, which holds the photodiode's charge, and the ramp clock runs at CLK/32, which took most of the time points at that tolerance (design notes). A whole-column run of one shutter and two dark reads at typical (35.8 us simulated, benches/column.sp cut to two dark reads, `signoff sim` on the schematic with the extracted comparator core) took 65116 time points, 1819 a microsecond, against 1574 a microsecond for one shutter and one read at the earlier chgtol and ramp clock. Its CPU time was not recorded.
 
 ## Notes on the benches
 
