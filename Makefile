@@ -18,15 +18,16 @@ test-measure:
 	tclsh tests/cds_noise.test.tcl
 	tclsh tests/power.test.tcl
 
-# every configuration. The crossings run beside the column, whose long decks leave cores idle, and their
-# report follows the column's.
+# every configuration. The drawn core and the crossings run beside the column, whose long decks set the
+# wall time and leave cores idle, and their reports follow the column's.
 signoff: logic synth layout
-	signoff run signoff/comparator_core.toml
 	mkdir -p build
-	$(MAKE) -s crossings > build/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/comparator_core.toml -j 2 > build/comparator_core.log 2>&1 & core=$$!; \
+	signoff run signoff/crossings.toml -j 2 > build/crossings.log 2>&1 & crossings=$$!; \
 	signoff run signoff/column.toml; status=$$?; \
+	wait $$core || status=1; \
 	wait $$crossings || status=1; \
-	cat build/crossings.log; \
+	cat build/comparator_core.log build/crossings.log; \
 	exit $$status
 
 # design for d_cosim
@@ -85,9 +86,26 @@ layout-picture: doc/comparator_core_layout.png
 doc/comparator_core_layout.png: build/layout/comparator_core.gds layout/plot_layout.py
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< $@
 
-# short benches at the crossings of the specification's ranges, and their table
+# every short bench at the crossings of the specification's ranges, and their table
 .PHONY: crossings
 
 crossings:
-	signoff run signoff/crossings.toml; status=$$?; \
-	tclsh doc/crossings_table.tcl crossings signoff/crossings.toml build/signoff/crossings/spec/values.csv doc/crossings.rst && exit $$status
+	signoff run crossings/sweep.toml; status=$$?; \
+	tclsh doc/crossings_table.tcl crossings crossings/sweep.toml build/signoff/sweep/spec/values.csv doc/crossings.rst && exit $$status
+
+# whole-column codes at the decks' tolerance against a tight one, and their table
+.PHONY: convergence
+
+convergence: logic synth layout
+	tclsh doc/convergence_table.tcl prepare build/convergence
+	signoff sim signoff/column.toml column -j 4 --out build/convergence/deck > build/convergence/deck.log 2>&1 & deck=$$!; \
+	signoff sim build/convergence/tight.toml column -j 4 --out build/convergence/tight > build/convergence/tight.log 2>&1; \
+	status=$$?; wait $$deck || status=1; \
+	cat build/convergence/deck.log build/convergence/tight.log; \
+	test $$status = 0 && tclsh doc/convergence_table.tcl table build/convergence doc/convergence.rst
+
+# the supply-ripple deck with no ripple, the numerical floor beside the supply_ripple row
+.PHONY: ripple-zero
+
+ripple-zero: logic synth layout
+	signoff sim signoff/column.toml psrr --at ripple_mv=0 -j 4 --out build/ripple_zero

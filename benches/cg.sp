@@ -18,10 +18,10 @@ rramp rampsrc ramp 1k
 
 * five reads 8 us apart: three that bring the photodiode to its steady state,
 * which takes that many at ss, a dark one and one with a packet of 100 e-
-* drawn through TX
+* collected during its exposure
 vpd pd pdbench 0
-xdiode pdbench sn photodiode
-xpacket pdbench packet electrons=100 start=36.05u
+xdiode pdbench photodiode
+xpacket pdbench packet electrons=100 start=34.5u
 
 * a known 100 e- drawn straight out of the sense node in the dark read,
 * before its transfer

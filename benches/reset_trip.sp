@@ -53,9 +53,9 @@ vcal_hi cal_hi_source 0 1.032
 xrcal_lo cal_lo_source cal_lo 0 rppd w=1u l=37u
 xrcal_hi cal_hi_source cal_hi 0 rppd w=1u l=37u
 
-* photodiode, released 50 ns before RST opens, so that it holds the sense node's reset level
+* photodiode, empty and released 50 ns before RST opens
 vpd pd pdbench 0
-xdiode pdbench sn photodiode settle={start + 0.45u}
+xdiode pdbench photodiode release={start + 0.45u}
 
 xcolumn pd sn col ramp cal_lo cal_hi comp_lv rst_lv tx_lv sel_lv az_lv sel_col_lv sel_lo_lv sel_hi_lv
 + ramp_rst_lv ramp_start_lv ph1_lv ph2_lv trim5_lv trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv

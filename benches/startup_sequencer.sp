@@ -4,7 +4,7 @@ ramp slope of the search's first trial, 10 us after a 1 us rise of VDDA, whole c
 * rises. RST_N is released without TRIM_WR, so the search starts with its
 * first trial at trim code 32, whose ramp is released about 11 us after the
 * start of the rise. The shutter and the reads fall after the run's end.
-.param release=10.6u shutter=20u first_read=20u read_period=20u transfer=4.96u trim_write=0
+.param release=10.6u shutter=20u first_read=20u read_period=20u first_gap=0 trim_write=0
 .csparam release={release}
 .include $ROOT/benches/column_bench.inc
 

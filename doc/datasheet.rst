@@ -163,7 +163,7 @@ A read takes 1568 clocks (15.68 us). The pixel is reset through its feedback swi
 
 A step read uses the same table without RST and TX, with SEL_LO in place of SEL_COL up to the end of the reset conversion and SEL_HI from the transfer phase on.
 
-TX swings from VSSA to a transfer-gate rail at 0.55 VDDA (tx_rail). A 3.3 V gate over a sense node near 0.9 V would hold enough channel charge to move the dark level by more than 100 mV.
+TX swings from VSSA to a transfer-gate rail at 0.55 VDDA (tx_rail). A 3.3 V gate over a sense node near 0.9 V would hold enough channel charge to move the dark level by more than 100 mV. TX has its own driver (tx_driver). It rises straight from the rail, and it falls through a switch into a current sink that mirrors a tenth of the bias reference, so the row line falls at I/C and TX's channel charge returns to the sense node rather than to the photodiode. The fall is fastest at fast, where it must take at least 50 ns (tx_fall row). The rail's divider draws about 4.4 uA at typical, and its 40 by 40 um of cmim holds the droop at a TX rise near 20 mV. The rail comes within 0.1 % of its level 2.4 to 4.8 us after VDDA rises at the four corners, inside the 10 us that the start-up rules give.
 
 Electronic shutter
 ------------------
@@ -380,4 +380,4 @@ The decks also print figures that no row of the specification judges. The table 
 
 The first-read deck, at reltol 1e-4 and chgtol 1e-18, puts the first dark read after the shutter within half a count of the later dark reads at every corner (first_read_pixel row). The supply-ripple deck takes its second dark read as the reference. The pedestal and the kick together give 5.7 to 9.5 mV.
 
-The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the analog currents of one whole-column row (a shutter, a read and idle clocks) with the energy per clock of the sequencer and of the counter, each simulated from its gate netlist with the kit's cells at transistor level. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.
+The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the supply currents of one whole-column row, a shutter, a read and idle clocks, with the energies per clock of the sequencer and of the counter. The row's deck starts as the start-up rules ask. The supplies rise in 100 ns, DIV_RST_N is released 200 ns later, and RST_N 10 us after DIV_RST_N with TRIM_WR held at trim code 32, so that the row begins after the ramp's reference has settled. The sequencer's energy per clock is simulated from its gate netlist with the kit's cells at transistor level, over eight clocks idle and eight clocks of a read's reset phase, and each is weighted by the clocks of its phase in the row. The counter's energy per clock is simulated the same way over eight clocks of counting and is added for every clock of both conversion windows. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.

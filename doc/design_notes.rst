@@ -151,6 +151,8 @@ Sense-node gate too large for the noise at the crossings
 
 At ss transistors with bcs passives and at ff, both at 2.97 V and 85 C, the noise deck gave 3.15 and 3.11 e-, over the 3.0 e- of the specification. M_AMP's gate is most of the sense node's capacitance, and its 1/f noise in electrons grows as that capacitance over the root of the gate area, so a smaller gate is quieter. M_AMP went from 1.5 by 0.8 um to 1.2 by 0.7 um, which gives 2.79 e- at the worst crossing and raises the conversion gain by about 21 %.
 
+The third crossing of the review's case D5 is ff with bcs passives at 3.63 V and 85 C. With M_AMP back at 1.5 by 0.8 um and the rest of the column as it is now, the noise deck gives 3.08 e- at ss with bcs passives at 2.97 V and 85 C, 3.00 e- and 2.98 e- at ff with bcs passives at 2.97 V and at 3.63 V, both at 85 C, and 2.05 e- at ff with wcs passives at 3.63 V and -20 C (``signoff sim`` of the noise deck, schematic with the extracted comparator core). M_AMP stays at 1.2 by 0.7 um.
+
 Supply step stopped the start at slow
 -------------------------------------
 
@@ -175,3 +177,50 @@ Supply-ripple reads are limited by the decks' tolerance
 
 The supply-ripple deck takes its second dark read as the reference and reads two dark reads on 10 mV of 100 kHz ripple. At reltol 2e-3 it gave 19.9 e- at typical, 46.9 e- at slow and 11.0 e- at slow_cold. At fast the rippled reads were 98, 661 and 94 counts and the 200 e- read lay below the dark reads, and the same deck with no ripple (``signoff sim signoff/column.toml psrr --corner fast --at ripple_mv=0``) gave 98, 661 and 98. So the split of the rippled reads at fast comes from the simulation and not from the supply. The first-read deck with its read period p set to 17.5 us, as in the supply-ripple deck, shows the same thing on the pixel alone. At reltol 2e-3 its steady reads differ by 36 counts at typical and -28 counts at fast, and the photodiode's level before the reads alternates between two values. At reltol 1e-4 with chgtol 1e-18 they differ by at most 0.28 counts at every corner. The bench photodiode is a floating node of well under a femtofarad, so a small error in the charge that TX spills into it moves its level by tens of millivolts. The whole-column decks now run at chgtol 1e-18 (Charge tolerance let the spilled charge wander), and the clean-clone run gives 11.4, 16.1, 9.3 and 6.1 e- at typical, slow, fast and slow_cold.
 
+
+Transfer gate fell as fast as its level shifter
+-----------------------------------------------
+
+TX went through the same fast level shifter as every other control, so its fall took about a nanosecond, and the charge that its channel spilled into the photodiode depended on how finely ngspice resolved that edge. TX now has its own driver, tx_driver, whose pull-down sinks a copy of a tenth of the bias reference, so the row line falls at I/C. Its fall from 90 to 10 % of the rail takes 84, 102, 63 and 134 ns at typical, slow, fast and slow_cold in the column deck (schematic with the extracted comparator core), well inside the 580 ns transfer phase.
+
+Transfer-gate rail drooped at each rise of TX
+---------------------------------------------
+
+With 10 by 10 um of decoupling, the transfer-gate rail dropped by about 300 mV at fast when TX rose and charged the row line. With 40 by 40 um the droop is 19 to 25 mV at the four corners (column deck), but on the old divider of 1.5 MOhm the rail then took 9.5 us after VDDA to come within 0.1 % at slow_cold. The divider's resistors are now half as long, which draws 4.4 uA at typical instead of 2.2 uA, and the rail comes within 0.1 % in 2.4 to 4.8 us over the four corners, inside the 10 us that the start-up rules give.
+
+Function name as a subcircuit parameter
+---------------------------------------
+
+The first pinned photodiode named its capacitance above the pinning voltage floor. ngspice stopped with "Cannot compute substitute", because floor is one of its functions in an expression. The parameter is now called depleted.
+
+Bright read leaves charge in the photodiode
+-------------------------------------------
+
+In the first-read deck at reltol 1e-4 with chgtol 1e-18, a dark read after a 200 e- read lies 2.6, 3.4, 2.4 and 4.6 counts above the steady dark read at typical, slow, fast and slow_cold, and the full-well deck leaves 112, 143, 92 and 161 e- after a full well (schematic with the extracted comparator core). TX's channel lies above the sense node at the end of a transfer, so the photodiode follows the sense node down, and the pinned well and TX's source diffusion on the photodiode's side keep charge in proportion to how far the signal lowered the sense node. A copy of the pixel without that diffusion gave 1.3 counts at typical and 3.0 counts at slow_cold. A transfer-gate rail that tracks TX's threshold, so that the channel stays between the pinning level and the sense node, would be the fuller fix. Not mended yet.
+
+Slow transfer-gate fall does not free the tolerance
+---------------------------------------------------
+
+With TX falling in 63 to 134 ns and the pinned well, the first-read deck (pixel, comparator core and TX through its rail and driver, with bench controls) still depends on the tolerance. Against its run at reltol 1e-4 with chgtol 1e-18, the shift of the first read, the difference of two steady reads and the read after a bright one lie up to 3.7 counts off at reltol 2e-3 with chgtol 1e-18, up to 2.7 counts off at reltol 1e-3 with chgtol 1e-18 and up to 5.9 counts off at reltol 2e-3 with the default chgtol. The 2 ns cap on the time step already forces about 41300 time points in that deck, so the tight setting costs only 1.1 to 1.5 times the loose ones there. The whole-column decks choose their setting from the convergence table (Convergence of the whole-column codes), not from this deck.
+
+Ramp clock still sets the cost of a read
+----------------------------------------
+
+The column deck at typical (a shutter, two dark reads and a read of 200 e-, 59.9 us, reltol 2e-3 with chgtol 1e-18, ``signoff sim`` on the schematic with the extracted comparator core and the faster ngspice build) took 108770 time points. Counted by phase, the 10.3 us before the release of RST_N, with the sequencer held in reset and only the ramp's clock running, took 17682 points (1717 a microsecond), and the shutter 4183. Each read took about 28300 points (1790 a microsecond). Its reset phase ran at about 2000 points a microsecond, both settle phases and the transfer at about 1700, the reset conversion at about 2050 and the signal conversion at about 1760. The phases of a read therefore cost about what the idle ramp clock costs, and the 2 ns cap on the time step accounts for 500 points a microsecond. The rest follows the edges of PH1 and PH2.
+
+Three cheaper settings were weighed at typical. On the first 6 us of the column deck as it was before the start-up rules were followed (RST_N released at 1 us, the shutter at 1.2 us), ``.option klu`` gave the same 47344 iterations and 14512 time points, in 51.9 s against 53.1 s with Sparse. Bridge output edges of 500 ps instead of 50 ps gave 10148 time points against 10300 over the first 6 us of the present deck, before the release of RST_N. On the earlier 6 us the default chgtol took 4924 time points against 11274, but the first-read deck shows that it moves the codes by up to 5.9 counts (Slow transfer-gate fall does not free the tolerance). None of them was kept. Holding the ramp's reference while the conversions run, or a slower reference clock with a lower loop crossover, would remove most of the remaining points. Neither is built.
+
+Liberty power report doubled the sequencer's energy
+---------------------------------------------------
+
+OpenSTA's power report from the kit's typical Liberty, with the switching activity of an Icarus run of the sequencer's gate netlist over the clocks of the energy deck, gave 1093 fJ a clock idle and 2095 fJ in a read's reset phase. The gate netlist at transistor level gave 576 and 1065 fJ over the same clocks. For a lone flip-flop whose clock toggles with D and Q low, the report gave 54 fJ a clock, while the Liberty's entry for the clock pin in that state gives 21.5 fJ. The report adds the pin's unconditional entry of 31.7 fJ to the entry of the state. The sequencer's energy still comes from the deck at transistor level, now over eight clocks of each phase.
+
+Sine clock stopped the sequencer's energy deck
+----------------------------------------------
+
+To rid the sequencer's energy deck of the pulse clock's breakpoints, a sine squared by a kit buffer on its own supply drove the clock buffer. The run stopped at 29.9 ns with a time step too small inside the clock buffer, after 85 CPU seconds on the faster ngspice build, while the whole deck with the pulse clock took 148. The deck keeps the pulse clock.
+
+Power row averaged the ramp's start
+-----------------------------------
+
+The power command's read deck released RST_N 1 us after the supplies and averaged the supply currents from the shutter at 1.2 us. In the whole column at typical, the gate of the ramp's current bank, averaged over four ramp clocks, is still 1.6 mV above its final level 8 us after VDDA rises and 0.8 mV above it at 9 us, and VDDA's current in those first microseconds is 40 to 45 uA against about 45 uA once settled. The deck now starts as the start-up rules ask, with DIV_RST_N at 0.3 us, RST_N at 10.3 us, the shutter at 10.5 us and the read at 12.4 us, and the bank's gate moves by 0.11 mV over the read. VDDA's share rose from 177.7 to 181.2 uW and the total from 303.8 to 307.9 uW.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and its findings R1 to R13 were fixed in the plan. A second reading of the plan and the specification added the cases C1 and C2. A review of the first whole-column circuit found D1 to D11, and a review of the plan as revised after it found S1 to S4. The table gives each failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fix yet, the entry says so and why.
+The plan was reviewed before design work started, and its findings R1 to R13 were fixed in the plan. A second reading of the plan and the specification added the cases C1 and C2. A review of the first whole-column circuit found D1 to D11, and a review of the plan as revised after it found S1 to S4. A review of the corners and the drawn core found E1 to E11 and T1 to T4, of which this table holds those that concern the whole-column codes, the transfer gate, the bench photodiode and the cost of CI. The table gives each failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fix yet, the entry says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The ramp, startup and ramp_loop benches loaded the ramp with capacitors in place of comparator_core.
      - minor
      - The three benches load the ramp with comparator_core, which is the extracted layout.
-     - The ramp and ramp_loop benches at every corner. The startup row runs the whole column with its sequencer, so PH1 and PH2 come through their level shifters, and the crossings run the ramp-only startup deck.
+     - The ramp and ramp_loop benches at every corner. The startup row runs the whole column with its sequencer, so PH1 and PH2 come through their level shifters, and the crossings sweep runs the ramp-only startup deck.
    * - D9
      - The power figure left out the sequencer, about 40 of whose 52 flip-flops ran on every clock.
      - serious
@@ -162,3 +162,53 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - serious
      - The bench photodiode is released 50 ns before the shutter request.
      - The first-read deck (first_read_pixel row) and the column deck's first_dark_shift at every corner.
+   * - E1
+     - The whole column cut to a shutter and two dark reads gave codes 2 to 3 counts from a run at reltol 1e-4 with chgtol 1e-18, and no deck had a convergence record.
+     - serious
+     - TX falls through a slew-limited driver and the bench photodiode is a pinned well (E6, T3). ``make convergence`` runs the column deck at the four corners at its own setting and at reltol 1e-4 with chgtol 1e-18, and doc/convergence_table.tcl writes the table of both codes and their differences. The decks' setting is chosen from it.
+     - ``make convergence`` (Convergence of the whole-column codes). Not run in CI, because the tight run takes about 20 minutes a corner with the faster ngspice build.
+   * - E1 (cont.)
+     - The ramp clock's edges set about two thirds of a read's time points.
+     - serious
+     - Measured by phase and weighed (design notes, Ramp clock still sets the cost of a read). KLU, slower bridge edges and the default chgtol were tried. The first two changed nothing and the third breaks the convergence. A reference that holds while the conversions run would remove most of the ramp clock's points and is not built.
+     - The column deck's run time in the clean-clone run (README.md, Run times).
+   * - E3
+     - The decks released DIV_RST_N while VDDD still rose and RST_N 1 us after VDDA, inside the ramp bank's settling, against the datasheet's start-up rules.
+     - serious
+     - Every whole-column deck releases DIV_RST_N at 0.2 us and RST_N at 10.3 us. The power row's read deck releases DIV_RST_N at 0.3 us and RST_N at 10.3 us, checks both releases against the rules, and checks that the gate of the ramp's current bank moves by under 0.3 mV over its row.
+     - Every whole-column deck and the power row.
+   * - E6
+     - The bench photodiode was a floating node of well under a femtofarad that ended every transfer at the sense node's level, and the packet never sat in it.
+     - serious
+     - A pinned bench photodiode, a 2 fF well that is empty at 0.4 V and holds about 4700 e- at 0 V, with 0.1 fF above the pinning level. A photocurrent puts the packet into the well during the exposure.
+     - The full-well deck shows that the transfer empties a full well at every corner (full_well_transfer row) and prints the lag it leaves.
+   * - E8
+     - The first-read deck drove TX from an ideal source through 1 kOhm with 5 ns edges, unlike the column.
+     - minor
+     - The first-read deck drives TX through tx_rail and tx_driver onto the 20 fF row line, as the column does.
+     - first_read_pixel row.
+   * - E9
+     - The transfer-gate rail of about 1.3 MOhm with 150 fF of decoupling drooped by about 0.27 V at a TX rise.
+     - serious
+     - 40 by 40 um of decoupling and a divider of half the resistance. The droop is 19 to 25 mV and the rail settles within 4.8 us of VDDA at every corner.
+     - The column deck prints rail_droop_mv at every corner.
+   * - E10
+     - The supply-ripple figure stood without a run at zero ripple, while the numerical spread was as large as the figure at fast.
+     - minor
+     - ``make ripple-zero`` runs the supply-ripple deck with no ripple at the four corners, and the datasheet gives that figure beside the rippled one. The deck's dark reference is read on a clean supply, and the ripple runs for 8.6 us before the first rippled conversion.
+     - ``make ripple-zero``, recorded in the datasheet. The supply_ripple row in CI.
+   * - T1
+     - The budget left out the model fault, which reruns the model bench with its transistor reads at every corner.
+     - minor
+     - README.md counts it in the estimate of CI's time once the model is built.
+     - README.md, Run times.
+   * - T3
+     - Nothing bounded a TX fall set by a pull-down, which is 1.6 to 3 times shorter at fast than at typical.
+     - serious
+     - tx_driver sinks a copy of a tenth of the bias reference, so the fall is fastest at fast, and it is 63 ns there.
+     - tx_fall row, at least 50 ns at every corner.
+   * - T4
+     - With dark, 200 e- and dark reads, the first dark read was compared with a read after a bright one.
+     - minor
+     - The column deck reads dark, dark and 200 e-, and compares the first dark read with the second. The first-read deck carries the bright-then-dark check at reltol 1e-4 with chgtol 1e-18 (after_bright_counts). It shows 2.4 to 4.6 counts of lag, which is not mended yet (design notes, Bright read leaves charge in the photodiode).
+     - The column deck (first_dark_shift) and the first-read deck (after_bright_counts).

@@ -18,7 +18,7 @@ xdown COMP COMP_LV VDDD VSSD level_down
 
 * controls into the 3.3 V domain, TX onto the transfer-gate rail
 xup_rst RST_LV RST VDDA VDDD VSSA level_up
-xup_tx TX_LV TX VTX VDDD VSSA level_up
+xtx_driver TX_LV TX VTX VBN VDDA VDDD VSSA tx_driver
 xup_sel SEL_LV SEL VDDA VDDD VSSA level_up
 xup_az AZ_LV AZ VDDA VDDD VSSA level_up
 xup_sel_col SEL_COL_LV SEL_COL VDDA VDDD VSSA level_up

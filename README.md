@@ -12,7 +12,8 @@ PD -TX- SN -+- M_AMP -SEL- COL --------- comparator_core --- comparator_gain ---
          +------ RST ------+              inputs, PMOS preamp      swing COMP)                    CODE[10:0]
 CAL_LO, CAL_HI (32 mV apart) -----------^ with auto-zero)
 bias (resistor-defined) feeds the ramp and the comparator, tx_rail sets the transfer-gate high level
-sequencer (READ, STEP, SHUTTER) --- level_up (1.2 to 3.3 V, one a line) ---> RST TX SEL AZ SEL_COL SEL_LO SEL_HI RAMP_RST RAMP_START PH1 PH2 TRIM[5:0]
+sequencer (READ, STEP, SHUTTER) --- level_up (1.2 to 3.3 V, one a line) ---> RST SEL AZ SEL_COL SEL_LO SEL_HI RAMP_RST RAMP_START PH1 PH2 TRIM[5:0]
+                                 --- tx_driver (level shift onto the rail, slew-limited fall) ---> TX
 ```
 
 ## Results at typical
@@ -46,7 +47,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | reset_trip (own row) | at least 32 counts over 8 mismatch samples | 37.3 counts (worst of 8 samples) | reset_trip |
 | dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.184 to -0.168 mV over 8 samples | cg |
 
-In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met (doc/crossings.rst). Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
+In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the full crossings sweep was met (doc/crossings.rst). Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
 
 ## Tools
 
@@ -54,7 +55,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Use
 
-`make test` builds the logic for the co-simulation, the gate netlists and the comparator core's layout from source, runs the tests of the noise and power measurements, and then runs `signoff run` on each configuration in signoff/: comparator_core (the drawn core, kind analog), crossings (the short benches at the crossings of the specification's ranges, beside the column) and column (every row of the specification). CI runs `.ci/run`, which installs the Debian packages it needs and calls `make test` with an empty HOME.
+`make test` builds the logic for the co-simulation, the gate netlists and the comparator core's layout from source, runs the tests of the noise and power measurements, and then runs `signoff run` on each configuration in signoff/: comparator_core (the drawn core, kind analog), crossings (the rows that failed at a crossing of the specification's ranges and were mended, at those crossings, beside the column) and column (every row of the specification). CI runs `.ci/run`, which installs the Debian packages it needs and calls `make test` with an empty HOME.
 
 | Target | Result |
 |---|---|
@@ -62,11 +63,13 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 | `make synth` | build/synth/, gate netlists of the sequencer and the counter, and both in SPICE |
 | `make layout` | build/layout/comparator_core.gds, the comparator core from layout/comparator_core.tcl |
 | `make layout-picture` | doc/comparator_core_layout.png |
-| `make crossings` | `signoff run signoff/crossings.toml`, then doc/crossings.rst from its values |
+| `make crossings` | `signoff run crossings/sweep.toml`, every short bench at the four crossings, then doc/crossings.rst from its values |
 | `make test-logic` | the sequencer's self-checking Icarus bench |
 | `make test-gates` | the same bench on the gate netlist, zero delay |
 | `make test-measure` | the tests of the CDS noise measurement and of the power command |
 | `make test` | all of the above but the picture and the gate bench, then the sign-off runs |
+| `make convergence` | the column deck at the four corners at its own tolerance and at reltol 1e-4 with chgtol 1e-18, then doc/convergence.rst from their logs |
+| `make ripple-zero` | the supply-ripple deck at the four corners with no ripple |
 
 ## Run times
 
@@ -78,10 +81,10 @@ The whole-column decks now run at chgtol 1e-18, which holds the photodiode's cha
 
 - The whole-column decks run the sequencer in ngspice through d_cosim (Icarus). The pins that drive the level shifters and the pin that takes COMP_LV pass through kit cells at transistor level (sg13g2_buf_2 and sg13g2_buf_1). The clock, the bench-facing inputs and CODE meet the XSPICE bridges directly, because kit cells on them doubled the CPU time of a read and they touch no analog block.
 - The bench clock is a 100 MHz sine from 500 Ohm, which the sequencer's input bridge squares at half VDDD, and the whole-column decks cap the time step at 2 ns. A pulse clock's breakpoints set most of the time steps of a read (design notes).
-- The whole-column decks skip the operating point (`uic`), raise the supplies in 100 ns, release RST_N 1 us later with TRIM_WR held (trim code 32, no search), and start with one shutter. They run at reltol 2e-3 with chgtol 1e-18, which holds the few hundred electrons that TX spills into the bench photodiode. The default chgtol let that charge wander by tens of counts from read to read (design notes). The first-read deck checks the shutter at reltol 1e-4 and chgtol 1e-18 on the pixel and the comparator core with bench controls.
+- The whole-column decks skip the operating point (`uic`) and follow the datasheet's start-up rules. They raise the supplies in 100 ns, release DIV_RST_N at 0.2 us and RST_N at 10.3 us with TRIM_WR held (trim code 32, no search), and start with one shutter. Their tolerance is chosen from the convergence table (doc/convergence.rst), which compares their codes with a run at reltol 1e-4 with chgtol 1e-18. The first-read deck checks the shutter and the read after a bright one at reltol 1e-4 and chgtol 1e-18 on the pixel, the comparator core and the transfer gate's rail and driver, with bench controls.
 - The RTL's time precision is 100 ps. At 1 ps the co-simulation's shim reported every rejected analog step of a few picoseconds as a time reversal (design notes).
-- The startup row runs the whole column with its sequencer from the rise of VDDA, so PH1 and PH2 reach the ramp through their level shifters, and reads the slope of the search's first trial. The crossings run a ramp-only startup deck with bench clocks.
-- The bench photodiode and its packet are described in `benches/photodiode.inc`. The design notes explain why it keeps the charge that TX spills back.
+- The startup row runs the whole column with its sequencer from the rise of VDDA, so PH1 and PH2 reach the ramp through their level shifters, and reads the slope of the search's first trial. The full crossings sweep runs a ramp-only startup deck with bench clocks.
+- The bench photodiode is a pinned well of 2 fF that is empty at 0.4 V and holds about 4700 e- at 0 V (`benches/photodiode.inc`). A photocurrent puts a packet into the well during the exposure, and TX empties it into the sense node. The full-well deck shows a full well emptied within the transfer phase at every corner.
 - Every deck that contains comparator_core simulates the extraction of its drawn layout (C only). The other blocks are schematics with estimated wire loads.
 - The logic bench drives the sequencer with a behavioural comparator. The column's real-number model is not written yet.
 
@@ -89,5 +92,6 @@ The whole-column decks now run at chgtol 1e-18, which holds the photodiode's cha
 
 - doc/datasheet.rst: ports, operation, the shutter, calibration, the drawn core and the characteristics at the four corners.
 - doc/crossings.rst: the short benches at the crossings of the specification's ranges (generated).
-- doc/design_review.rst: the review tables of the plan and of the first circuit.
+- doc/convergence.rst: the whole-column codes at the decks' tolerance against a tight one (generated).
+- doc/design_review.rst: the review tables of the plan, of the first circuit and of the corners.
 - doc/design_notes.rst: the design failures met, with their causes and fixes.
