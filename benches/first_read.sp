@@ -20,16 +20,21 @@ xtx_rail vtx vdda 0 tx_rail
 xtx_driver tx_lv tx vtx vbn vdda vddd 0 tx_driver
 xwire_tx tx 0 cparasitic c=20f
 
+* driver's latch with TX low, a hint for the operating point
+.nodeset v(xtx_driver.pulled)={vdd} v(xtx_driver.released)=0
+
 * photodiode, released before the shutter, and 200 e- in the exposure of the fourth read
 xdiode pd photodiode release=1.15u
 xpacket pd packet electrons=200 start=52.7u
 
+* The sense node is held in reset and the comparator in auto-zero until the
+* shutter, because either left floating stopped the operating point.
 * The shutter at 1.2 us and five reads from 3.1 us follow the sequencer's
 * phase table: the shutter holds RST and TX for 58 clocks, RST for 20, then
 * floats the sense node for 30 and repeats a read's transfer. Three dark
 * reads, a read of 200 e- and a dark read.
 .param s=1.2u r0=3.1u p=15.8u tx_on=4.86u tx_width=0.58u
-vrst rst_source 0 pwl(0 0 {s} 0 {s+5n} {vdd} {s+0.78u} {vdd} {s+0.785u} 0
+vrst rst_source 0 pwl(0 {vdd} {s+0.78u} {vdd} {s+0.785u} 0
 + {r0} 0 {r0+5n} {vdd} {r0+0.5u} {vdd} {r0+0.505u} 0
 + {r0+p} 0 {r0+p+5n} {vdd} {r0+p+0.5u} {vdd} {r0+p+0.505u} 0
 + {r0+2*p} 0 {r0+2*p+5n} {vdd} {r0+2*p+0.5u} {vdd} {r0+2*p+0.505u} 0
@@ -51,7 +56,7 @@ vsel sel_source 0 pwl(0 0 {s} 0 {s+5n} {vdd} {s+1.76u} {vdd} {s+1.765u} 0
 + {r0+3*p} 0 {r0+3*p+5n} {vdd} {r0+3*p+15.68u} {vdd} {r0+3*p+15.685u} 0
 + {r0+4*p} 0 {r0+4*p+5n} {vdd} {r0+4*p+15.68u} {vdd} {r0+4*p+15.685u} 0)
 rsel sel_source sel 1k
-vaz az_source 0 pwl(0 0 {r0} 0 {r0+5n} {vdd} {r0+3.5u} {vdd} {r0+3.505u} 0
+vaz az_source 0 pwl(0 {vdd} {s} {vdd} {s+5n} 0 {r0} 0 {r0+5n} {vdd} {r0+3.5u} {vdd} {r0+3.505u} 0
 + {r0+p} 0 {r0+p+5n} {vdd} {r0+p+3.5u} {vdd} {r0+p+3.505u} 0
 + {r0+2*p} 0 {r0+2*p+5n} {vdd} {r0+2*p+3.5u} {vdd} {r0+2*p+3.505u} 0
 + {r0+3*p} 0 {r0+3*p+5n} {vdd} {r0+3*p+3.5u} {vdd} {r0+3*p+3.505u} 0

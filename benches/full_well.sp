@@ -19,6 +19,9 @@ xtx_rail vtx vdda 0 tx_rail
 xtx_driver tx_lv tx vtx vbn vdda vddd 0 tx_driver
 xwire_tx tx 0 cparasitic c=20f
 
+* driver's latch with TX low, a hint for the operating point
+.nodeset v(xtx_driver.pulled)={vdd} v(xtx_driver.released)=0
+
 * Six reads 8 us apart each reset for 0.5 us and transfer for 0.58 us from 4 us. Three dark
 * reads come first, then 200 e-, a full well and a dark read. The first two dark reads bring the
 * photodiode from its release to its steady state. 5400 e- take the photodiode to about 0 V, because some 700 of
@@ -27,7 +30,10 @@ xwire_tx tx 0 cparasitic c=20f
 xdiode pd photodiode release=1u
 xsmall pd packet electrons=200 start={r0 + 3*p + 1.5u}
 xfull pd packet electrons=5400 start={r0 + 4*p + 1.5u} width=1u
-vrst rst_source 0 pulse(0 {vdd} {r0} 5n 5n 0.5u {p})
+* The sense node is held in reset until 0.9 us, because left floating it
+* stopped the operating point.
+vrst rst_pulse 0 pulse(0 {vdd} {r0} 5n 5n 0.5u {p})
+vpre rst_source rst_pulse pwl(0 {vdd} 0.9u {vdd} 0.905u 0)
 rrst rst_source rst 1k
 vtx tx_source 0 pulse(0 {vddd} {r0 + tx_on} 0.1n 0.1n {tx_width} {p})
 rtx tx_source tx_lv 500

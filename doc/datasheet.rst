@@ -259,7 +259,7 @@ In an array the shutter of one row and the read of another row share the column,
 Calibration
 -----------
 
-The ramp's reference current is set by a switched-capacitor resistor that PH1 and PH2 clock in two non-overlapping phases of 15 clocks each, at CLK/32 (3.125 MHz). The divider runs from its own reset, DIV_RST_N, so that the reference and the ramp's current bank have settled before RST_N starts the search. The bank settled about 7 us after VDDA rose at typical in the ramp bench, run before the ramp loop's degeneration rhigh was lengthened to 180 um. That run has not been repeated.
+The ramp's reference current is set by a switched-capacitor resistor that PH1 and PH2 clock in two non-overlapping phases of 15 clocks each, at CLK/32 (3.125 MHz). The divider runs from its own reset, DIV_RST_N, so that the reference and the ramp's current bank have settled before RST_N starts the search. In the whole column at typical, the gate of the bank's mirror, averaged over four ramp clocks, was still 1.6 mV above its final level 8 us after VDDA rose and 0.8 mV above it at 9 us (the power command's read deck, schematic with the extracted comparator core). DIV_RST_N must therefore be released with CLK running at least 10 us before RST_N, and RST_N at least 10 us after VDDA is up. Every whole-column deck and the power row follow these rules.
 
 The release of RST_N starts a six-trial binary search of the ramp trim, MSB first, which drives the step between CAL_LO and CAL_HI toward 128 counts. The comparator is first auto-zeroed on CAL_LO with the ramp at its auto-zero level. Each trial then sets its trial code, resets the ramp to V_START, and starts it. The first trip on CAL_LO starts the counter and switches the comparator's input to CAL_HI. The trial ends at the second trip or at count 128, whichever comes first. A trial without a second trip before count 127 keeps its bit. CAL_DONE is set at the end of the search, and TRIM holds the searched code.
 

@@ -22,9 +22,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| conversion_gain | at least 100 uV/e- | 176.94 uV/e- | cg |
-| function_typ | 50 to 500 LSB | 138 LSB | column |
-| dark_level | -32 to 128 LSB | 2 LSB | column |
+| conversion_gain | at least 100 uV/e- | 178.8 uV/e- | cg |
+| function_typ | 50 to 500 LSB | 139 LSB | column |
+| dark_level | -32 to 128 LSB | 1 LSB | column |
 | noise | at most 3.0 e- rms | 2.17 e- rms | noise (CDS-weighted .noise estimate) |
 | noise_analog (stretch) | at most 1.5 e- rms | 2.09 e- rms, not met | noise (CDS-weighted .noise estimate) |
 | trim_span_low | at most 0.70 | 0.680 | ramp |
@@ -32,22 +32,26 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | trim_cover_low | at most 1.0 | 0.682 | ramp |
 | trim_cover_high | at least 1.0 | 1.314 | ramp |
 | trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.667 % (worst of 8 samples) | ramp |
-| supply_ripple | at most 20 e- | 11.4 e- (6.1 to 16.1 e- over the four corners) | psrr |
-| power | at most 400 uW | 303.8 uW (VDDA 177.7 uW, VDDD 126 uW, of which the logic 125.6 uW) | power |
+| supply_ripple | at most 20 e- | 6.4 e- (4.9 to 10.2 e- over the four corners) | psrr |
+| power | at most 400 uW | 315.6 uW (VDDA 188.8 uW, VDDD 126.7 uW, of which the logic 126.4 uW) | power |
 | pixel_loop | at least 60 deg | 96.2 deg | pixel_loop |
 | comparator_loop | at least 60 deg | 95.5 deg | comparator_loop |
 | ramp_loop | at least 60 deg | 87.8 deg | ramp_loop |
-| startup | 0.5 to 2.0 | 1.017 | startup (whole column with its sequencer) |
+| startup | 0.5 to 2.0 | 1.018 | startup (whole column with its sequencer) |
 | logic_bench | 0 failures | 0 | logic (Icarus) |
 | search_time | at most 12 us | 11.887 us (worst case the sequencer allows) | logic (Icarus) |
 | reset_unknowns | 0 | 0 | logic (Icarus) |
 | held_level_tracking (own row) | -0.1 to 0.1 | -0.021 | supply_gains |
-| first_read_pixel (own row) | -2 to 2 counts | 0.256 counts | first_read |
+| tx_fall (own row) | at least 50 ns | 84.0 ns (62.8 ns at fast) | column |
+| first_read_pixel (own row) | -2 to 2 counts | FIRST_READ_TYP counts | first_read |
+| full_well_transfer (own row) | at most 1 e- | 0 e- | full_well |
 | comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -5.19 to -0.85 counts over 8 samples | comparator |
 | reset_trip (own row) | at least 32 counts over 8 mismatch samples | 37.3 counts (worst of 8 samples) | reset_trip |
-| dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.184 to -0.168 mV over 8 samples | cg |
+| dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.357 to -0.297 mV over 8 samples | cg |
 
-In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the full crossings sweep was met (doc/crossings.rst). Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
+In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met. That configuration holds only the rows that failed at a crossing of the specification's ranges and were mended, at those crossings. The full sweep is in doc/crossings.rst. Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
+
+The whole-column codes are converged to within one count. The column deck at its own tolerance (reltol 2e-3 with chgtol 1e-18) and at reltol 1e-4 with chgtol 1e-18 gave codes within one count of each other at the four corners (doc/convergence.rst, `make convergence`). The supply-ripple deck with no ripple gives 3.2, 1.4, 2.1 and 2.7 e- at typical, slow, fast and slow_cold (`make ripple-zero`), against 6.4, 10.2, 6.4 and 4.9 e- with the ripple.
 
 ## Tools
 
