@@ -312,7 +312,7 @@ The preamp's output time constant after auto-zero, from the extracted layout in 
 
 .. include:: characteristics.rst
 
-The decks also print figures that no row of the specification judges. The table gives them from the same run, on the schematic with the extracted comparator core. The trip counts are those of the first dark read after the shutter, and COL's movement is that of the last dark read. The whole-column decks run at reltol 2e-3 with chgtol 1e-18.
+The decks also print figures that no row of the specification judges. The table gives them from the same run, on the schematic with the extracted comparator core. The whole-column decks run at reltol 2e-3 with chgtol 1e-18, which puts every code of the column deck within one count of a run at reltol 1e-4 at the four corners (Convergence of the whole-column codes). The trip counts are those of the first dark read after the shutter, and TX, its rail and COL's movement are those of the second dark read. The first-read and full-well decks run the pixel, the comparator core and TX's rail and driver with bench controls at reltol 1e-4 with chgtol 1e-18.
 
 .. list-table::
    :header-rows: 1
@@ -336,35 +336,65 @@ The decks also print figures that no row of the specification judges. The table 
      - 2.02
      - ramp
    * - reset trip, counts after the ramp's release
-     - 40.7
-     - 42.5
      - 41.8
-     - 44.6
+     - 42.8
+     - 42.7
+     - 40.9
      - column
-   * - first dark read less the last dark read (counts)
+   * - first dark read less the second (counts)
      - 0
-     - 1
-     - -3
-     - -3
+     - 0
+     - -1
+     - 0
      - column
-   * - first dark read after the bright read less the last dark read (counts)
-     - 0
-     - 4
-     - -8
-     - 7
+   * - TX fall, 90 to 10 % of the rail (ns)
+     - 84.0
+     - 102.1
+     - 62.8
+     - 133.7
+     - column
+   * - transfer-gate rail's droop at a TX rise (mV)
+     - 22.1
+     - 19.3
+     - 25.2
+     - 19.2
      - column
    * - COL's movement over the 80 ns before the reset conversion (uV)
-     - 501
-     - 435
-     - 525
-     - 413
+     - 499
+     - 436
+     - 522
+     - 396
      - column
    * - COL's movement over the 300 ns before the signal conversion (uV)
-     - 3
-     - 3
-     - 5
-     - 1
+     - 0
+     - 2
+     - 0
+     - 0
      - column
+   * - dark read after 200 e- less the steady dark read (counts)
+     - 2.60
+     - 3.45
+     - 2.38
+     - 4.62
+     - first_read
+   * - electrons left in a full well after its transfer
+     - 0
+     - 0
+     - 0
+     - 0
+     - full_well
+   * - lag after a full well (e-)
+     - 112
+     - 143
+     - 92
+     - 161
+     - full_well
+   * - supply-ripple error with no ripple (e-)
+     - 3.2
+     - 1.4
+     - 2.1
+     - 2.7
+     - psrr, ``make ripple-zero``
    * - supply gain at 100 kHz, column in hold
      - 0.317
      - 0.370
@@ -378,6 +408,6 @@ The decks also print figures that no row of the specification judges. The table 
      - 0.288
      - supply_gains
 
-The first-read deck, at reltol 1e-4 and chgtol 1e-18, puts the first dark read after the shutter within half a count of the later dark reads at every corner (first_read_pixel row). The supply-ripple deck takes its second dark read as the reference. The pedestal and the kick together give 5.7 to 9.5 mV.
+The supply-ripple deck reads its dark reference on a clean supply right after the shutter. The ripple then starts at a zero crossing and has run for 8.6 us when the first rippled conversion starts, and the two rippled reads start at 180 and 90 degrees of it. With no ripple the same deck gives the figures in the table, which are the numerical floor of the supply_ripple row. The pedestal and the kick together give 5.7 to 9.5 mV. A bright read leaves charge for the next read (design notes, Bright read leaves charge in the photodiode). That lag is not mended yet.
 
 The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the supply currents of one whole-column row, a shutter, a read and idle clocks, with the energies per clock of the sequencer and of the counter. The row's deck starts as the start-up rules ask. The supplies rise in 100 ns, DIV_RST_N is released 200 ns later, and RST_N 10 us after DIV_RST_N with TRIM_WR held at trim code 32, so that the row begins after the ramp's reference has settled. The sequencer's energy per clock is simulated from its gate netlist with the kit's cells at transistor level, over eight clocks idle and eight clocks of a read's reset phase, and each is weighted by the clocks of its phase in the row. The counter's energy per clock is simulated the same way over eight clocks of counting and is added for every clock of both conversion windows. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.

@@ -96,12 +96,12 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The bench photodiode sat 0.9 V below the sense node, so the first read's dark code was 14 to 112 counts off the steady one, which failed the function row at slow and the supply-ripple row.
      - serious
      - The bench photodiode follows the sense node until its release before the shutter, and the sequencer's SHUTTER empties it through the sense node before the first read. Its hold after release is 1 fS, because 1 pS leaked about 80 e- in a read. The shutter ends with a read's transfer on the floating sense node, because TX's spill into the photodiode depends on the sense node's impedance (design notes).
-     - benches/first_read.sp, the shortest run, reproduced the shift that remained with the earlier shutter (-3.2 to -9.9 counts) and gives 0.09 to 0.46 counts with the present one at the four corners (first_read_pixel row, reltol 1e-4 and chgtol 1e-18). The column deck prints first_dark_shift at every corner. In the clean-clone run at reltol 2e-3 with chgtol 1e-18 it is 0, 1, -3 and -3 counts at typical, slow, fast and slow_cold, so fast and slow_cold miss the 2 counts and that item stays in signoff/pending. The function and dark-level rows use the last dark read, and the supply-ripple deck its second dark read.
+     - benches/first_read.sp, the shortest run, reproduced the shift that remained with the earlier shutter (-3.2 to -9.9 counts) and gives 0.09 to 0.46 counts with the present one at the four corners (first_read_pixel row, reltol 1e-4 and chgtol 1e-18). The column deck prints first_dark_shift at every corner. With the transfer gate's slower fall and the pinned bench photodiode (E6, T3), the clean-clone run puts it at 0, 0, -1 and 0 counts at typical, slow, fast and slow_cold. The function and dark-level rows use the second dark read, and the supply-ripple deck a dark read on a clean supply right after the shutter.
    * - D3
      - The ramp's held reset level followed VDDA by 0.13 to 0.15 while the column followed it by 0.27 to 0.37 and the running ramp by 0.40, which left 27 to 42 e- of ripple error.
      - serious
      - The reset taps hang from two pmos diodes below VDDA and follow it by 0.29 to 0.31, and the ramp capacitor's split puts about 0.3 of it on the running ramp.
-     - An AC run of the pixel, comparator and ramp in reset at 100 kHz at the four corners (held_level_tracking row). The supply-ripple deck at every corner, against its second dark read. At chgtol 1e-18 the clean-clone run gives 11.4, 16.1, 9.3 and 6.1 e- at typical, slow, fast and slow_cold (supply_ripple row). At the earlier default chgtol a run with no ripple at fast gave the same 563-count split as with ripple (design notes).
+     - An AC run of the pixel, comparator and ramp in reset at 100 kHz at the four corners (held_level_tracking row). The supply-ripple deck at every corner, against a clean dark read. The clean-clone run gives 6.4, 10.2, 6.4 and 4.9 e- at typical, slow, fast and slow_cold (supply_ripple row), and the same deck with no ripple 3.2, 1.4, 2.1 and 2.7 e- (E10). At the earlier default chgtol a run with no ripple at fast gave the same 563-count split as with ripple (design notes).
    * - D4
      - The ramp dropped 7 to 17 mV when RAMP_RST opened, so the reset trip landed at count 123 to 127 of 128 at slow.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The whole-column decks used a relative tolerance of 2e-3, and no run showed the codes converged.
      - serious
      - The default chgtol of 1e-14 C left the charge that TX spills into the photodiode outside the truncation-error control. The whole-column decks now run at reltol 2e-3 with chgtol 1e-18. A tighter reltol alone did not help (design notes, Charge tolerance let the spilled charge wander). The tighter charge tolerance made every edge of the ramp clock cost about 90 time points, so the ramp clock now runs at CLK/32 (D1).
-     - The first-read deck with its read period at 17.5 us at six settings and four corners. The whole column with a shutter and two dark reads gave codes 1 and 1 at typical both at reltol 1e-4 and at reltol 2e-3 with chgtol 1e-18, against -10 and 0 at reltol 2e-3 with the default chgtol. These runs used the ramp clock at CLK/8. With the ramp clock at CLK/32 the same deck gave 2 and 0 at reltol 1e-4 and 3 and 2 at reltol 2e-3 with chgtol 1e-18, so the second read is 2 counts off and tolerance_check stays in signoff/pending.
+     - The first-read deck with its read period at 17.5 us at six settings and four corners. The whole column with a shutter and two dark reads gave codes 1 and 1 at typical both at reltol 1e-4 and at reltol 2e-3 with chgtol 1e-18, against -10 and 0 at reltol 2e-3 with the default chgtol. These runs used the ramp clock at CLK/8. With the ramp clock at CLK/32 the same deck gave 2 and 0 at reltol 1e-4 and 3 and 2 at reltol 2e-3 with chgtol 1e-18, so the second read was 2 counts off. With the transfer gate's slower fall and the pinned bench photodiode every code of the column deck now lies within one count of the tight run at the four corners (E1).
    * - D7
      - The sequencer bench measured the search from 1.01 us after the release of RST_N, and the worst case allowed 13.01 us.
      - serious
@@ -166,7 +166,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The whole column cut to a shutter and two dark reads gave codes 2 to 3 counts from a run at reltol 1e-4 with chgtol 1e-18, and no deck had a convergence record.
      - serious
      - TX falls through a slew-limited driver and the bench photodiode is a pinned well (E6, T3). ``make convergence`` runs the column deck at the four corners at its own setting and at reltol 1e-4 with chgtol 1e-18, and doc/convergence_table.tcl writes the table of both codes and their differences. The decks' setting is chosen from it.
-     - ``make convergence`` (Convergence of the whole-column codes). Not run in CI, because the tight run takes about 20 minutes a corner with the faster ngspice build.
+     - ``make convergence`` (Convergence of the whole-column codes). Not run in CI, because the tight run took about 30 minutes a corner with the faster ngspice build and other runs beside it.
    * - E1 (cont.)
      - The ramp clock's edges set about two thirds of a read's time points.
      - serious

@@ -43,7 +43,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | reset_unknowns | 0 | 0 | logic (Icarus) |
 | held_level_tracking (own row) | -0.1 to 0.1 | -0.021 | supply_gains |
 | tx_fall (own row) | at least 50 ns | 84.0 ns (62.8 ns at fast) | column |
-| first_read_pixel (own row) | -2 to 2 counts | FIRST_READ_TYP counts | first_read |
+| first_read_pixel (own row) | -2 to 2 counts | 0.38 counts (-0.45 to 0.39 over the four corners) | first_read |
 | full_well_transfer (own row) | at most 1 e- | 0 e- | full_well |
 | comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -5.19 to -0.85 counts over 8 samples | comparator |
 | reset_trip (own row) | at least 32 counts over 8 mismatch samples | 37.3 counts (worst of 8 samples) | reset_trip |
@@ -77,9 +77,11 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, the whole of CI took 59.8 minutes of wall time and 428 CPU minutes (user and system time of all its processes, from the shell's `times`). Other simulations ran beside it during its first 15 minutes. The column configuration's rows took 3528 s, and the crossings configuration ran beside them. The process list showed 27 to 50 minutes of wall time a corner for the column deck (four reads, 122979 time points at typical) and 40 to 49 for the supply-ripple deck (five reads, 166012 time points at typical). The budget of 30 minutes and 150 CPU minutes is not reached. The pending list says so (ci_budget).
+In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 41.6 minutes of wall time and 307 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's rows took 2470 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 35 to 36 minutes of analysis time a corner (about 155000 time points) and the column deck 21 to 22 minutes (about 109000 time points), both with all eight cores busy.
 
-The whole-column decks now run at chgtol 1e-18, which holds the photodiode's charge, and the ramp clock runs at CLK/32, which took most of the time points at that tolerance (design notes). A whole-column run of one shutter and two dark reads at typical (35.8 us simulated, benches/column.sp cut to two dark reads, `signoff sim` on the schematic with the extracted comparator core) took 65116 time points, 1819 a microsecond, against 1574 a microsecond for one shutter and one read at the earlier chgtol and ramp clock. Its CPU time was not recorded.
+One read at typical alone, the column deck cut to its shutter and first dark read (28.2 us simulated), took 734 s of analysis time and 50151 time points with the stock ngspice, alone on the machine and on one thread (`signoff sim` on the schematic with the extracted comparator core). Of those points about 22000 fall before the read, in the 10.3 us of the start-up rules and the shutter. Of a read's time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read).
+
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The wall time is within the budget, but the supply-ripple and column decks are not, and with the converged tolerance they cannot be while the ramp's clock runs through every read. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 16 minutes a deck of a shutter and two reads, with the model's block runs, that is about 160 CPU minutes more, and CI would then need an estimated 55 to 70 minutes of wall time. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
