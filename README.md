@@ -81,7 +81,7 @@ In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI r
 
 One read at typical alone, the column deck cut to its shutter and first dark read (28.2 us simulated), took 734 s of analysis time and 50151 time points with the stock ngspice, alone on the machine and on one thread (`signoff sim` on the schematic with the extracted comparator core). Of those points about 22000 fall before the read, in the 10.3 us of the start-up rules and the shutter (counted by phase in the design notes). Of a read's time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read).
 
-The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The wall time is within the budget, but the supply-ripple and column decks are not, and with the converged tolerance they cannot be while the ramp's clock runs through every read. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 16 minutes a deck of a shutter and two reads, with the model's block runs, that is about 160 CPU minutes more, and CI would then need an estimated 55 to 70 minutes of wall time. The pending list says so (ci_budget).
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. A second clean-clone run of the same benches, on a later commit that changed only documents, took 47.0 minutes and 354 CPU minutes with the same figures. The wall time is therefore at the budget, but the supply-ripple and column decks are not, and with the converged tolerance they cannot be while the ramp's clock runs through every read. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 16 minutes a deck of a shutter and two reads, with the model's block runs, that is about 160 CPU minutes more, and CI would then need an estimated 55 to 70 minutes of wall time. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
