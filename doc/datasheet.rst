@@ -410,4 +410,4 @@ The decks also print figures that no row of the specification judges. The table 
 
 The supply-ripple deck reads its dark reference on a clean supply right after the shutter. The ripple then starts at a zero crossing and has run for 8.6 us when the first rippled conversion starts, and the two rippled reads start at 180 and 90 degrees of it. With no ripple the same deck gives the figures in the table, which are the numerical floor of the supply_ripple row. The pedestal and the kick together give 5.7 to 9.5 mV. A bright read leaves charge for the next read (design notes, Bright read leaves charge in the photodiode). That lag is not mended yet.
 
-The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the supply currents of one whole-column row, a shutter, a read and idle clocks, with the energies per clock of the sequencer and of the counter. The row's deck starts as the start-up rules ask. The supplies rise in 100 ns, DIV_RST_N is released 200 ns later, and RST_N 10 us after DIV_RST_N with TRIM_WR held at trim code 32, so that the row begins after the ramp's reference has settled. The sequencer's energy per clock is simulated from its gate netlist with the kit's cells at transistor level, over eight clocks idle and eight clocks of a read's reset phase, and each is weighted by the clocks of its phase in the row. The counter's energy per clock is simulated the same way over eight clocks of counting and is added for every clock of both conversion windows. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.
+The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the supply currents of one whole-column row, a shutter, a read and idle clocks, with the energies per clock of the sequencer and of the counter. The row's deck starts as the start-up rules ask. The supplies rise in 100 ns, DIV_RST_N is released at 0.2 us as in the whole-column decks, and RST_N at 10.3 us with TRIM_WR held at trim code 32, so that the row begins after the ramp's reference has settled. The sequencer's energy per clock is simulated from its gate netlist with the kit's cells at transistor level, over eight clocks idle and eight clocks of a read's reset phase, and each is weighted by the clocks of its phase in the row. The counter's energy per clock is simulated the same way over eight clocks of counting and is added for every clock of both conversion windows. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.

@@ -223,7 +223,7 @@ To rid the sequencer's energy deck of the pulse clock's breakpoints, a sine squa
 Power row averaged the ramp's start
 -----------------------------------
 
-The power command's read deck released RST_N 1 us after the supplies and averaged the supply currents from the shutter at 1.2 us. In the whole column at typical, the gate of the ramp's current bank, averaged over four ramp clocks, is still 1.6 mV above its final level 8 us after VDDA rises and 0.8 mV above it at 9 us, and VDDA's current in those first microseconds is 40 to 45 uA against about 45 uA once settled. The deck now starts as the start-up rules ask, with DIV_RST_N at 0.3 us, RST_N at 10.3 us, the shutter at 10.5 us and the read at 12.4 us, and the bank's gate moves by 0.11 mV over the read. VDDA's share rose from 177.7 to 181.2 uW and the total from 303.8 to 307.9 uW.
+The power command's read deck released RST_N 1 us after the supplies and averaged the supply currents from the shutter at 1.2 us. In the whole column at typical, the gate of the ramp's current bank, averaged over four ramp clocks, is still 1.6 mV above its final level 8 us after VDDA rises and 0.8 mV above it at 9 us, and VDDA's current in those first microseconds is 40 to 45 uA against about 45 uA once settled. The deck now starts as the start-up rules ask, with DIV_RST_N at 0.3 us (now 0.2 us, the whole-column bench's own value), RST_N at 10.3 us, the shutter at 10.5 us and the read at 12.4 us, and the bank's gate moves by 0.11 mV over the read. VDDA's share rose from 177.7 to 181.2 uW and the total from 303.8 to 307.9 uW.
 
 Short pixel decks found no operating point
 ------------------------------------------

@@ -175,7 +175,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - E3
      - The decks released DIV_RST_N while VDDD still rose and RST_N 1 us after VDDA, inside the ramp bank's settling, against the datasheet's start-up rules.
      - serious
-     - Every whole-column deck releases DIV_RST_N at 0.2 us and RST_N at 10.3 us. The power row's read deck releases DIV_RST_N at 0.3 us and RST_N at 10.3 us, checks both releases against the rules, and checks that the gate of the ramp's current bank moves by under 0.3 mV over its row.
+     - Every whole-column deck releases DIV_RST_N at 0.2 us and RST_N at 10.3 us. The power row's read deck uses the same bench and start, checks both releases against the rules, and checks that the gate of the ramp's current bank moves by under 0.3 mV over its row.
      - Every whole-column deck and the power row.
    * - E6
      - The bench photodiode was a floating node of well under a femtofarad that ended every transfer at the sense node's level, and the packet never sat in it.

@@ -2,10 +2,10 @@ package require Tcl 8.6
 
 namespace eval power {
     # The read deck starts as the datasheet asks. The supplies rise in 100 ns,
-    # DIV_RST_N follows 200 ns later with CLK running, and RST_N comes 10 us
-    # after DIV_RST_N with TRIM_WR held, so that no search runs.
+    # the bench releases DIV_RST_N with CLK running, and RST_N comes 10 us
+    # later with TRIM_WR held, so that no search runs. The deck measures both
+    # releases and checks them.
     variable supplies_up 0.1e-6
-    variable divider_release 0.3e-6
     variable release 10.3e-6
     variable startup_wait 10e-6
 
@@ -291,13 +291,10 @@ proc power::main {} {
     puts [format "total_uw = %.4g" [expr {$vdda_uw + $vddd_uw}]]
 }
 
-# The whole column from the rise of the supplies to the end of one row.
-# The deck sets div_release again after the bench, because the bench may set
-# its own and the last definition of a parameter holds.
+# the whole column from the rise of the supplies to the end of one row
 proc power::read_deck {header} {
     variable clock_hz
     variable supplies_up
-    variable divider_release
     variable release
     variable shutter_start
     variable first_read
@@ -310,7 +307,6 @@ proc power::read_deck {header} {
     return [string cat $header [subst -nocommands {
 .param release=$release shutter=$shutter_start first_read=$first_read read_period=$read_period first_gap=0 trim_write=1
 .include column_bench.inc
-.param div_release=$divider_release
 
 * VDDA rises with VDDD, because a step stopped the start at slow
 vdda vdda 0 pwl(0 0 $supplies_up {vdd})

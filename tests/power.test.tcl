@@ -59,10 +59,10 @@ check unsettled_falling {[fails {power::check_settled -0.4}]} {-0.4 mV taken}
 check settled_garbled {[fails {power::check_settled nan}]} {nan taken}
 check settled_missing {[fails {power::check_settled {}}]} {an empty drift taken}
 
-# the read deck's start, and its own DIV_RST_N after the bench's
+# the read deck's start, with the bench's own DIV_RST_N
 set deck [power::read_deck "* header\n"]
 check deck_release {[regexp -line {^\.param release=10\.3e-6 .* first_gap=0 } $deck]} {no release at 10.3 us or no first_gap}
-check deck_divider_after_bench {[regexp {\.include column_bench\.inc\n\.param div_release=0\.3e-6\n} $deck]} {div_release not set after the bench}
+check deck_divider_from_bench {![regexp {div_release} $deck]} {div_release set a second time}
 check deck_row {[regexp {avg i\(vdda\) from=10\.5e-6 to=2\.82e-5} $deck]} {the row is not 10.5 to 28.2 us}
 check deck_bank {[regexp {copy_gate\) from=1\.112e-5 to=12\.4e-6} $deck]} {the bank is not averaged over the 1.28 us before the read}
 
