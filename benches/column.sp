@@ -9,7 +9,7 @@ vdda vdda 0 pwl(0 0 100n {vdd})
 xpacket pdbench packet electrons=200 start={first_read + 2*read_period + 1u}
 
 .control
-save v(col) v(comp_lv) v(ramp_rst_lv) v(xcolumn.tx) v(xcolumn.vtx) v(code10) v(code9) v(code8) v(code7)
+save v(col) v(comp_lv) v(az_lv) v(ramp_rst_lv) v(xcolumn.tx) v(xcolumn.vtx) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * the operating point is skipped, because the ramp runs and several nodes
 * float while the controls are at their reset levels
@@ -59,20 +59,27 @@ let tx_fall_ns = (tx_fall_end - tx_fall_start) * 1e9
 let rail_droop_mv = (rail_level - rail_low) * 1e3
 print tx_fall_ns rail_droop_mv
 
-* settling of the second dark read: COL's movement over the 80 ns from AZ
-* opening to the reset conversion, and over the 300 ns before the signal
-* conversion
+* settling of the second dark read. AZ's switch kicks COL through C_IN1 by
+* several hundred microvolts when it opens, and the pixel's hold loop takes
+* about 1 us to restore it, so COL is taken just before AZ falls and again
+* at the end of the reset conversion, 1.35 us later, when the kick has gone.
+* The kick that remains at the reset trip is printed on its own.
+meas tran az_fall when v(az_lv)=0.6 fall=1 td=$&second_start
 meas tran last_reset when v(ramp_rst_lv)=0.6 fall=1 td=$&second_start
+meas tran last_reset_trip when v(comp_lv)=0.6 rise=1 td=$&last_reset
 let last_search = last_reset + 1.5u
 meas tran last_signal when v(ramp_rst_lv)=0.6 fall=1 td=$&last_search
-let az_open = last_reset - 80n
+let before_az = az_fall - 5n
+let reset_end = last_reset + 1.27u
 let signal_early = last_signal - 300n
-meas tran col_az find v(col) at=$&az_open
-meas tran col_reset_start find v(col) at=$&last_reset
+meas tran col_before_az find v(col) at=$&before_az
+meas tran col_reset_trip find v(col) at=$&last_reset_trip
+meas tran col_reset_end find v(col) at=$&reset_end
 meas tran col_signal_early find v(col) at=$&signal_early
 meas tran col_signal_start find v(col) at=$&last_signal
-let settle_az_uv = 1e6 * abs(col_az - col_reset_start)
+let settle_az_uv = 1e6 * abs(col_before_az - col_reset_end)
+let reset_trip_residue_uv = 1e6 * (col_reset_trip - col_reset_end)
 let settle_signal_uv = 1e6 * abs(col_signal_early - col_signal_start)
-print settle_az_uv settle_signal_uv
+print settle_az_uv reset_trip_residue_uv settle_signal_uv
 .endc
 .end

@@ -60,7 +60,7 @@ Ports
    * - TRIM[5:0], CAL_DONE, CAL_FAIL
      - output
      - 1.2 V
-     - trim code in use, end of the search, a trial that saw no trip in time
+     - trim code in use, end of the search, a failed search (Calibration)
 
 Operation
 ---------
@@ -281,18 +281,54 @@ The release of RST_N starts a six-trial binary search of the ramp trim, MSB firs
    * - end of the search
      - 4
 
-A first trip earlier than the eighth clock means that the ramp started at or above CAL_LO, and no first trip within 56 clocks means that the comparator or the ramp does not work. Either case sets CAL_FAIL and ends the search. The ramp starts 7 to 9 mV below CAL_LO, so at the slowest slope that a search meets (about 212 uV per clock) the first trip comes about 50 clocks after the ramp's start, comparator lag and synchroniser included.
+A first trip earlier than the eighth clock means that the ramp started at or above CAL_LO, and no first trip within 56 clocks means that the comparator or the ramp does not work. Either case sets CAL_FAIL and ends the search at once. The ramp starts 7 to 9 mV below CAL_LO, so at the slowest slope that a search meets (about 212 uV per clock) the first trip comes about 50 clocks after the ramp's start, comparator lag and synchroniser included.
 
-The longest search that does not fail takes 3 + 30 + 6 x (8 + 56 + 128) + 4 = 1189 clocks. In the sequencer's Icarus bench, with every first trip at the 56th clock and no second trip in any trial, CAL_DONE rises 11.89 us after the release of RST_N, within the 12 us of the specification. Searches with a modelled comparator at untrimmed slopes of 0.75 to 1.15 of the target, with the ramp starting 6 to 9 mV below CAL_LO, end 9.96 to 11.10 us after the release and find the expected trim code. These figures come from the RTL in Icarus. The same bench passes on the synthesised gate netlist in zero-delay simulation. The trim spans 0.68 to 1.31 of the code-32 slope at every corner (ramp bench).
+A search that ends at trim code 0 or 63 also sets CAL_FAIL. Its last trial pointed beyond that end of the trim, so the slope that the trim can reach is still too high at code 0 or too low at code 63. A search in which no trial saw its second trip keeps every bit and ends at code 63, so it fails in the same way. After a failed search CAL_DONE is set, TRIM holds the code that the search ended on, and reads run at that code. The system should then load a stored code with TRIM_WR or repeat the search. The trim spans 0.68 to 1.31 of the code-32 slope at every corner, and a straight line between the ramp bench's slopes at codes 0 and 63, each against the target, puts the searched code near 32, 43, 22 and 43 at typical, slow, fast and slow_cold (trim_cover_low and trim_cover_high in the characteristics, schematic). A working column therefore keeps about 20 codes of reach at either end, and no corner raises CAL_FAIL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search ends
+     - CAL_FAIL
+     - TRIM
+   * - at codes 1 to 62
+     - 0
+     - searched code
+   * - at code 0 or 63
+     - 1
+     - 0 or 63
+   * - with no first trip within 56 clocks, or one before the eighth clock
+     - 1
+     - code of the failed trial
+
+The longest search takes 3 + 30 + 6 x (8 + 56 + 128) + 4 = 1189 clocks, with every first trip at the 56th clock and every high phase running to count 128. It ends at code 63 and fails. A search that does not fail must clear at least one bit, and a trial that clears its bit ends at least two clocks earlier, so the longest search that does not fail takes 1187 clocks. In the sequencer's Icarus bench these two searches end 11.887 and 11.867 us after the release of RST_N, within the 12 us of the specification. Searches with a modelled comparator at untrimmed slopes of 0.85 to 1.15 of the target, with the ramp starting 6 to 9 mV below CAL_LO, end 9.96 to 11.10 us after the release and find the expected trim code. At slopes of 0.75 and 0.5 the search ends at code 63 after 10.52 and 11.32 us, and at 2.0 at code 0 after 7.10 us, each with CAL_FAIL. These figures come from the RTL in Icarus. The same bench passes on the synthesised gate netlist in zero-delay simulation.
 
 Comparator core layout
 ----------------------
 
-The comparator core is drawn by layout/comparator_core.tcl, a Magic script that places the kit's device generators and wires them. The block is mirrored about its vertical axis. The input pair is interdigitated between dummies with the two tail halves on either side, the input capacitors sit side by side with equal surroundings, and the output loads, output capacitors and auto-zero switches are mirrored. One n-well tap on VDDA and two substrate taps on VSSA tie the wells. The core measures 37.1 by 63.9 um (2370.7 um2) and passes the kit's DRC and LVS in ``signoff run signoff/comparator_core.toml``. Its wiring adds 140 fF, most of it coupling between the input lines.
+The comparator core is drawn by layout/comparator_core.tcl, a Magic script that places the kit's device generators and wires them. The block is mirrored about its vertical axis. The input pair is interdigitated A B B A between dummies with the two tail halves on either side, so each input and each output must cross the axis. Their tracks run on two levels that swap at the axis, so that the wiring of gatep and OUTP on one side is the mirror image of that of gaten and OUTN on the other, and only the short change of level at the axis differs. The input capacitors sit side by side with equal surroundings, and the output loads, output capacitors and auto-zero switches are mirrored. An n+ ring on VDDA inside the n-well encloses the pair, the tail and their tracks. A p+ ring on VSSA surrounds the well and runs on down to a strip along the bottom edge, which ties the substrate under the output capacitors and the loads' ends. A further substrate tap sits between the input switches. The core measures 37.1 by 63.9 um (2370.7 um2) and passes the kit's DRC and LVS in ``signoff run signoff/comparator_core.toml``. Its wiring adds 138.6 fF, most of it coupling between the input lines.
+
+The extraction of that run gives the capacitances below. The outputs' coupling to VDDA still differs by 1 fF, because in the A B B A pattern OUTP's outer drains lie beside the dummies' VDDA sources and OUTN's do not. That is under 1 % of the output's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted capacitance (fF)
+     - gatep or OUTP
+     - gaten or OUTN
+   * - input gate to VDDA
+     - 2.25
+     - 2.29
+   * - output to VSSA
+     - 6.34
+     - 6.00
+   * - output to VDDA
+     - 3.25
+     - 2.25
 
 .. image:: comparator_core_layout.png
 
-The preamp's output time constant after auto-zero, from the extracted layout in the core_tau bench, is at most 50 ns at every corner (comparator_core configuration).
+The preamp's output time constant after auto-zero, from the extracted layout in the core_tau bench with the gain stage and its 2 fF input wires as the load, is at most 45 ns at every corner (comparator_core configuration), which keeps 10 % margin to the 50 ns of its row.
 
 .. list-table::
    :header-rows: 1
@@ -304,10 +340,10 @@ The preamp's output time constant after auto-zero, from the extracted layout in 
      - slow_cold
      - Netlist
    * - preamp output time constant (ns)
-     - 32.0
-     - 38.8
-     - 24.7
-     - 47.8
+     - 28.3
+     - 34.0
+     - 21.7
+     - 41.9
      - extracted
 
 .. include:: characteristics.rst

@@ -229,3 +229,23 @@ Short pixel decks found no operating point
 ------------------------------------------
 
 In the clean-clone run the first-read deck at typical, fast and slow_cold and the full-well deck at slow_cold found their operating points only through ngspice's transient fallback, after gmin and source stepping failed. At time zero the sense node floated between an open RST and an open TX, and in the first-read deck the comparator's inputs floated as well, while gmin is 1e-15. Both decks now hold RST high, and the first-read deck also AZ, until just before the shutter or the first read, and give the driver's latch a node set. The operating point then converges without the fallback at the four corners, and the first-read deck gives 0.38, 0.39, -0.45 and -0.01 counts at typical, slow, fast and slow_cold (``signoff sim``, schematic with the extracted comparator core).
+
+Search at an end of the trim reported success
+---------------------------------------------
+
+CAL_FAIL rose only when a trial's first trip timed out. A slope that the trim cannot reach drives every trial the same way, so the search ended at code 63 or 0 and set CAL_DONE alone. The sequencer bench at untrimmed slopes of 0.5 and 2.0 ended at codes 63 and 0 with 197 and 93 counts a step and CAL_FAIL 0, and its longest search, with no second trip in any trial, ended at 63 without CAL_FAIL as well. The last trial decides only bit 0, so a search has pointed beyond the trim exactly when it ends at code 0 or 63. The sequencer now sets CAL_FAIL then, from the last trial's outcome and the five bits above it.
+
+Comparator core's time constant had no margin
+---------------------------------------------
+
+The output capacitors were sized for an output time constant just under 50 ns at slow_cold, and the wire from the core's output pins to the gain stage was in no deck. On the extracted core the preamp gave 49.998 ns at slow_cold, and 2 fF on each output gave 50.49 ns (core_tau bench at slow_cold, ``signoff sim``). The gain stage's cell now carries 2 fF on each input, and the output capacitors are 9.3 um square instead of 10.5 um. The preamp then gives 28.3, 34.0, 21.7 and 41.9 ns at typical, slow, fast and slow_cold on the extracted core (``signoff run signoff/comparator_core.toml``).
+
+Comparator core's tracks were not mirrored
+------------------------------------------
+
+The A B B A pair makes gatep and gaten, and OUTP and OUTN, cross the axis. Each net ran on one track of its own, gatep at y 30.5 um and gaten at 31.1, OUTP at 17.4 and OUTN at 18.0, so the two sides saw different neighbours. Extracted, gate to VDDA was 2.08 against 2.37 fF and output to VSSA 7.21 against 6.22 fF. Each pair of nets now runs on two levels that swap at the axis, which gives 2.25 against 2.29 fF and 6.34 against 6.00 fF. A first form of the swap crossed gatep over on metal3, about 3 um below the AZ line. It coupled AZ into gatep by 0.203 fF against 0.146 fF into gaten, and the offset that core_tau prints rose from about 0.05 to 0.6 mV, about 10 mV for each femtofarad of imbalance. The crossings are now on metal1 and metal2 below the pair's gate contacts, with AZ at 0.156 and 0.154 fF and an offset of 0.10 to 0.16 mV. The schematic alone gives 0.08 to 0.13 mV, so the earlier layout's 0.05 mV came from an imbalance that happened to cancel it.
+
+Symmetric core shows the schematic's own offset
+-----------------------------------------------
+
+With the mirrored tracks the comparator bench's residual offset over its 8 mismatch samples at typical went from -5.19 to -0.84 counts to -6.85 to -0.71 counts. Over 32 samples (``signoff sim`` of the comparator bench with ``--samples 32``, extracted core) the earlier layout gave a mean of -2.34 counts with a standard deviation of 1.54, and the mirrored layout -3.03 counts with 1.86. The 2 fF input wires of the gain stage alone left the earlier layout's 8 samples unchanged, and the smaller output capacitors alone left the schematic's 8 samples unchanged within 0.01 counts. The shift of the mean is the schematic's own offset, which the earlier layout's unequal coupling of AZ into the two gates happened to cancel. The sample values also move because the extraction lists the devices in another order, so each sample draws other values for them. The worst sample stays 1.15 counts inside the comparator_offset row.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and its findings R1 to R13 were fixed in the plan. A second reading of the plan and the specification added the cases C1 and C2. A review of the first whole-column circuit found D1 to D11, and a review of the plan as revised after it found S1 to S4. A review of the corners and the drawn core found E1 to E11 and T1 to T4, of which this table holds those that concern the whole-column codes, the transfer gate, the bench photodiode and the cost of CI. The table gives each failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fix yet, the entry says so and why.
+The plan was reviewed before design work started, and its findings R1 to R13 were fixed in the plan. A second reading of the plan and the specification added the cases C1 and C2. A review of the first whole-column circuit found D1 to D11, and a review of the plan as revised after it found S1 to S4. A review of the corners and the drawn core found E1 to E11 and T1 to T4, of which this table holds those that concern the whole-column codes, the transfer gate, the bench photodiode, the cost of CI, the calibration's failure flag, the comparator core and the settling prints. The table gives each failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fix yet, the entry says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D11
      - At fast COL moved 139 to 149 uV over the last 300 ns before a signal conversion.
      - minor
-     - Bounded by a print. In the clean-clone run COL moves 1 to 4 uV over the 300 ns before the signal conversion at every corner, with the photodiode's leak removed (design notes). Over the 80 ns between AZ opening and the reset conversion it moves 430 to 516 uV, about two counts, which is not mended yet.
-     - The column deck (settle_az_uv, settle_signal_uv).
+     - Bounded by a print. In the clean-clone run COL moves 1 to 4 uV over the 300 ns before the signal conversion at every corner, with the photodiode's leak removed (design notes). The 430 to 516 uV that the earlier print gave over the 80 ns between AZ opening and the reset conversion was the AZ switch's kick through C_IN1, not the pixel's settling (E7).
+     - The column deck (settle_az_uv, reset_trip_residue_uv, settle_signal_uv).
    * - S1
      - The ramp's kick put the first trip of a trial past the 64-clock limit at slow, so CAL_FAIL ended the search.
      - serious
@@ -172,16 +172,36 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - serious
      - Measured by phase and weighed (design notes, Ramp clock still sets the cost of a read). KLU, slower bridge edges and the default chgtol were tried. The first two changed nothing and the third breaks the convergence. A reference that holds while the conversions run would remove most of the ramp clock's points and is not built.
      - The column deck's run time in the clean-clone run (README.md, Run times).
+   * - E2
+     - CAL_FAIL rose only when a first trip timed out. The sequencer bench with the new cases at untrimmed slopes of 0.5 and 2.0, run against the earlier RTL in Icarus, ended at trim codes 63 and 0 with 197 and 93 counts a step and CAL_FAIL 0, and the search at 0.75 ended at code 63 with 131 counts and CAL_FAIL 0.
+     - serious
+     - A search that ends at code 0 or 63 sets CAL_FAIL, because its last trial pointed beyond that end. A search in which no trial saw its second trip ends at code 63 and fails with it.
+     - The sequencer bench's searches at 0.5, 0.75 and 2.0, its longest search, and the longest search that does not fail (logic_bench row). The fault missing_trim_end_check drops the check and the logic bench catches it.
    * - E3
      - The decks released DIV_RST_N while VDDD still rose and RST_N 1 us after VDDA, inside the ramp bank's settling, against the datasheet's start-up rules.
      - serious
      - Every whole-column deck releases DIV_RST_N at 0.2 us and RST_N at 10.3 us. The power row's read deck uses the same bench and start, checks both releases against the rules, and checks that the gate of the ramp's current bank moves by under 0.3 mV over its row.
      - Every whole-column deck and the power row.
+   * - E4
+     - The preamp's output time constant on the extracted core was 49.998 ns at slow_cold against its row's 50 ns, and the wire from the core's outputs to the gain stage was in no deck. The core_tau bench at slow_cold with 2 fF added on each output (``signoff sim`` with a copy of the bench, extracted core) gave 50.49 ns.
+     - serious
+     - The gain stage's cell carries 2 fF on each input, the estimate of 20 um of metal3 from the core's output pins, so every deck with the gain stage has it. The output capacitors are 9.3 um square instead of 10.5 um. The time constant is 28.3, 34.0, 21.7 and 41.9 ns at typical, slow, fast and slow_cold.
+     - The preamp_tau row in ``signoff run signoff/comparator_core.toml``, extracted core. The row's limit stays at 50 ns, and the datasheet states the 45 ns that the design keeps.
+   * - E5
+     - The pair's gate tracks ran at y 30.5 and 31.1 um and its output tracks at 17.4 and 18.0 um, one a net. Extracted, gate to VDDA was 2.08 against 2.37 fF and output to VSSA 7.21 against 6.22 fF. The substrate had two 1 um taps and none in the lower 35 um of the core, and the input pair had no guard ring.
+     - minor
+     - Each pair of nets runs on two levels that swap at the axis, so the two nets' tracks are mirror images except for the change of level. Extracted, gate to VDDA is 2.25 against 2.29 fF and output to VSSA 6.34 against 6.00 fF. An n+ ring on VDDA encloses the pair and the tail, and a p+ ring on VSSA surrounds the well and continues to a strip along the bottom edge.
+     - DRC and LVS in ``signoff run signoff/comparator_core.toml``. The capacitances are read from its extraction, which no row judges. The layout picture is made again by layout/plot_layout.py.
    * - E6
      - The bench photodiode was a floating node of well under a femtofarad that ended every transfer at the sense node's level, and the packet never sat in it.
      - serious
      - A pinned bench photodiode, a 2 fF well that is empty at 0.4 V and holds about 4700 e- at 0 V, with 0.1 fF above the pinning level. A photocurrent puts the packet into the well during the exposure.
      - The full-well deck shows that the transfer empties a full well at every corner (full_well_transfer row) and prints the lag it leaves.
+   * - E7
+     - settle_az_uv took COL at the AZ edge, inside the kick that AZ's switch puts on COL through C_IN1. A copy of the column deck cut after the second read's signal settle (37 us, typical, ``signoff sim``, schematic with the extracted comparator core) gave 499 uV on the earlier print, and COL 720 uV below its level before AZ 6 ns after AZ fell, 497 uV below at 80 ns, 41 uV below at 400 ns and 24 uV above at 1 us.
+     - minor
+     - settle_az_uv now takes COL just before AZ falls and at the end of the reset conversion, 1.35 us later, when the pixel's hold loop has restored the kick. It gave 27 uV in the same run. The deck also prints reset_trip_residue_uv, COL at the reset trip less COL at the end of the reset conversion, which gave -16 uV (0.06 counts) with the trip 497 ns after AZ fell.
+     - The column deck at every corner (settle_az_uv, reset_trip_residue_uv).
    * - E8
      - The first-read deck drove TX from an ideal source through 1 kOhm with 5 ns edges, unlike the column.
      - minor
@@ -197,6 +217,11 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - minor
      - ``make ripple-zero`` runs the supply-ripple deck with no ripple at the four corners, and the datasheet gives that figure beside the rippled one. The deck's dark reference is read on a clean supply, and the ripple runs for 8.6 us before the first rippled conversion.
      - ``make ripple-zero``, recorded in the datasheet. The supply_ripple row in CI.
+   * - E11
+     - The sequencer bench counted unknown outputs only after the first reset, after the release and in each reset of a search. The earlier bench with CODE_VALID forced to Z for 20 ns at 100 us printed 0 unknown outputs.
+     - minor
+     - The bench counts unknown outputs on every clock from the first reset onward. The same forced Z now gives 2.
+     - The reset_unknowns row.
    * - T1
      - The budget left out the model fault, which reruns the model bench with its transistor reads at every corner.
      - minor

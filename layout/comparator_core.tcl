@@ -51,7 +51,7 @@ set finger [generator sg13_hv_pmos w 10 l 0.5 nf 1 botc 0 viasrc 0 viadrn 0 viag
 set tailhalf [generator sg13_hv_pmos w 8 l 4 nf 2 botc 0 viasrc 0 viadrn 0 viagate 0]
 set load [generator rhigh w 0.5 l 54 bar 0 guard 0 vias 0]
 set cin [generator cap_cmim w 14 l 14]
-set cout [generator cap_cmim w 10.5 l 10.5]
+set cout [generator cap_cmim w 9.3 l 9.3]
 
 load comparator_core
 
@@ -84,29 +84,52 @@ place $tailhalf xtail_2 10 24 h
 # output capacitors and loads
 place $cout xcoutp -7 8
 place $cout xcoutn 7 8
-place $load xloadp -17 28
-place $load xloadn 17 28 h
+place $load xloadp -18 28
+place $load xloadn 18 28 h
 select clear
 
-# pair and tail contacts down to their tracks: OUTP, OUTN, tail, VDDA
-foreach {x track} {-2.84 17.4  -0.36 18.0  -1.96 19.2  -1.24 19.2  -10 19.2
-                   -3.56 18.6  -4.44 18.6  -5.62 18.6  -14.38 18.6} {
-    both rect metal1 [expr {$x - 0.13}] [expr {$track - 0.05}] [expr {$x + 0.13}] 20.1
-    both via via1 [expr {$x - 0.13}] $track [expr {$x + 0.13}] [expr {$track + 0.3}]
+# pair and tail contacts at x and -x down to their tracks on the left and on the right
+# Each output takes the lower track on its own side and the upper one on the other, so that the two outputs' wiring
+# is mirrored. OUTN's contacts join on metal1 across the axis and OUTP changes track on metal2 there.
+foreach {x left right} {-2.84 17.4 18.0  -1.96 19.2 19.2  -1.24 19.2 19.2  -10 19.2 19.2} {
+    foreach position [list $x [expr {-$x}]] track [list $left $right] {
+        rect metal1 [expr {$position - 0.13}] [expr {$track - 0.05}] [expr {$position + 0.13}] 20.1
+        via via1 [expr {$position - 0.13}] $track [expr {$position + 0.13}] [expr {$track + 0.3}]
+    }
 }
-rect metal2 -16.1 17.4 2.97 17.7
-rect metal2 -0.49 18.0 16.1 18.3
-rect metal2 -14.51 18.6 18.5 18.9
+both rect metal1 -0.49 17.35 -0.23 20.1
+rect metal1 -1.0 17.35 1.0 18.35
+via via1 -0.95 18.0 -0.65 18.3
+via via1 0.65 17.4 0.95 17.7
+both rect metal2 -16.1 17.4 -0.6 17.7
+both rect metal2 -3.02 18.0 -0.6 18.3
+rect metal2 -0.6 17.4 0.3 17.7
+rect metal2 -0.3 17.4 0.3 18.3
+rect metal2 -0.3 18.0 0.6 18.3
 rect metal2 -10.13 19.2 10.13 19.5
 
-# pair gates up to gatep and gaten, dummy gates up to the well tap
-foreach {x top} {-2.4 30.85  -0.8 31.45  -4 32.3} {
-    both rect metal1 [expr {$x - 0.23}] 30.045 [expr {$x + 0.23}] $top
+# dummy and tail sources down to the n+ ring
+# Each dummy's inner contact joins its outer one above the tracks, so that no VDDA runs down beside OUTP's contacts.
+foreach x {-4.44 -5.62 -14.38} {
+    both rect metal1 [expr {$x - 0.13}] 16.9 [expr {$x + 0.13}] 20.1
 }
-both via via1 -2.55 30.5 -2.25 30.8
-both via via1 -0.95 31.1 -0.65 31.4
-rect metal2 -13.8 30.5 2.63 30.8
-rect metal2 -2.63 31.1 13.8 31.4
+both rect metal1 -4.57 19.7 -3.43 20.1
+
+# pair gates up to gatep and gaten, dummy gates up to the well tap
+# The gates swap tracks as the outputs do. gaten's gates join on metal1 across the axis and gatep changes track there.
+foreach {x left right} {-2.4 30.5 31.1  -0.8 31.1 30.5} {
+    foreach position [list $x [expr {-$x}]] track [list $left $right] {
+        rect metal1 [expr {$position - 0.23}] 30.045 [expr {$position + 0.23}] [expr {$track + 0.35}]
+        via via1 [expr {$position - 0.15}] $track [expr {$position + 0.15}] [expr {$track + 0.3}]
+    }
+}
+rect metal1 -1.03 30.045 1.03 30.3
+both rect metal1 -4.23 30.045 -3.77 32.3
+both rect metal2 -13.8 30.5 -0.6 30.8
+both rect metal2 -2.63 31.1 -0.6 31.4
+rect metal2 -0.6 30.5 0.3 30.8
+rect metal2 -0.3 30.5 0.3 31.4
+rect metal2 -0.3 31.1 0.6 31.4
 
 # tail gates to VBP
 both rect metal1 -14.17 28.045 -5.83 28.9
@@ -114,12 +137,35 @@ both via via1 -10.2 28.5 -9.8 28.8
 rect metal2 -14.17 28.5 14.17 28.8
 
 # n-well and its tap, to VDDA on the right
-rect nwell -15.62 19.285 15.62 33.92
-rect hvnsd -15.0 32.3 15.0 33.3
-rect hvnsc -14.85 32.45 14.85 33.15
-rect metal1 -15.0 32.3 18.5 33.3
-via {via1 via2 via3} 17.9 32.5 18.5 33.1
-via {via2 via3} 17.9 18.6 18.5 18.9
+# The tap closes into an n+ ring around the pair, the tail and their tracks. A p+ ring on VSSA surrounds the well,
+# and its sides run on down to a strip along the bottom edge under the output capacitors and the loads' ends.
+rect nwell -15.92 15.98 15.92 33.92
+foreach {x1 y1 x2 y2} {-15.3 32.3 15.3 33.3  -15.3 16.6 15.3 17.1  -15.3 16.6 -14.8 33.3  14.8 16.6 15.3 33.3} {
+    rect hvnsd $x1 $y1 $x2 $y2
+    rect hvnsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} {-16.94 0.6 16.94 1.3  -16.94 14.96 16.94 15.36  -16.94 0.6 -16.54 34.94  16.54 0.6 16.94 34.94} {
+    rect hvpsd $x1 $y1 $x2 $y2
+    rect hvpsc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# The p+ ring's top side has no metal where the AZ gates come down across it.
+rect hvpsd -16.94 34.54 16.94 34.94
+foreach {x1 x2} {-16.94 -12.45  -11.55 11.55  12.45 16.94} {
+    rect hvpsc [expr {$x1 + 0.08}] 34.62 [expr {$x2 - 0.08}] 34.86
+    rect metal1 $x1 34.54 $x2 34.94
+}
+
+# rings to the rails, the p+ ring also up to the capacitors' bottom plates
+# The two links cross the output lanes alike, VSSA on the left and VDDA on the right.
+both rect metal2 -18.55 32.55 -14.85 33.05
+both via {via2 via3} -18.5 32.6 -17.9 33.0
+via via1 -16.89 32.6 -16.59 33.0
+via via1 14.9 32.6 15.2 33.0
+via {via1 via2 via3 via4} -0.3 0.65 0.3 1.25
+rect metal5 -0.35 0.6 0.35 3.0
 
 # supply lines, VSSA on the left and VDDA on the right
 both rect metal4 -18.5 2.15 -17.9 63.8
@@ -135,11 +181,10 @@ both rect metal1 -12.205 34.3 -11.795 35.305
 both via {via1 via2} -12.15 34.35 -11.85 34.65
 rect metal3 -15.2 34.3 15.2 34.7
 
-# substrate tap between the auto-zero switches, to VSSA on the left
-rect hvpsd -0.5 35.1 0.5 36.1
+# substrate tap between the auto-zero switches, on the p+ ring
+rect hvpsd -0.5 34.54 0.5 36.1
 rect hvpsc -0.3 35.3 0.3 35.9
-via {via1 via2 via3} -0.3 35.3 0.3 35.9
-rect metal4 -18.5 35.25 0.35 35.95
+rect metal1 -0.35 34.54 0.35 35.95
 
 # gates up to the top plates of the coupling capacitors
 both rect metal2 -13.8 30.5 -13.4 38.2
@@ -148,23 +193,26 @@ both rect metal6 -14.42 37.08 -12.78 40.5
 
 # output lanes: loads at the bottom, output capacitors, pair drains
 both rect metal3 -16.1 0.35 -15.7 36.9
-both rect metal1 -17.23 0.3 -15.7 0.905
-both via {via1 via2} -16.1 0.35 -15.7 0.75
+both rect metal1 -18.23 0.3 -17.77 0.905
+both via via1 -18.15 0.4 -17.85 0.75
+both rect metal2 -18.2 0.35 -15.7 0.8
+both via via2 -16.1 0.4 -15.7 0.75
 both via {via3 via4 via5} -16.3 7.6 -15.5 8.4
-both rect metal6 -16.62 7.18 -11.5 8.82
-via via2 -16.1 17.4 -15.7 17.7
-via via2 15.7 18.0 16.1 18.3
+both rect metal6 -16.62 7.18 -10.9 8.82
+both via via2 -16.1 17.4 -15.7 17.7
 
 # output capacitors' bottom plates to VSSA
-rect metal5 -12.85 2.15 12.85 13.85
-rect metal5 -18.5 2.15 -12.85 3.0
-via via4 -18.5 2.2 -17.9 2.95
+# The plates reach the VSSA rail across OUTP's lane, and a stub crosses OUTN's lane alike.
+rect metal5 -12.25 2.75 12.25 13.25
+both rect metal5 -16.6 2.75 -12.25 3.6
+rect metal5 -18.5 2.75 -16.6 3.6
+via via4 -18.5 2.8 -17.9 3.55
 
 # loads' far ends to VSSA
-both rect metal1 -17.23 55.095 -16.77 55.9
-both via via1 -17.2 55.5 -16.8 55.85
-both rect metal2 -17.2 55.5 -16.8 63.8
-both via via2 -17.2 63.4 -16.8 63.8
+both rect metal1 -18.23 55.095 -17.77 55.9
+both via via1 -18.2 55.5 -17.8 55.85
+both rect metal2 -18.2 55.5 -17.8 63.8
+both via via2 -18.2 63.4 -17.8 63.8
 
 # input switches: sources down to the bottom plates, drains and gates up to the buses
 array set bus {SEL_COL 57.8 SEL_LO 58.6 SEL_HI 59.4 CAL_LO 60.2 CAL_HI 61.0 RAMP 61.8 VDDA 62.6 VSSA 63.4}

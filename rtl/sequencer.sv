@@ -91,8 +91,8 @@ module sequencer (
   logic        comp_meta, comp_sync;
   logic        armed, done;
   logic        sensing, trip;
-  logic        last_trial;
-  logic [5:0]  trial_bit;
+  logic        last_trial, trial_clear;
+  logic [5:0]  trial_bit, trim_next;
   logic        state_clk, phase_clk, search_clk;
   logic        shutter_previous, shutter_request;
   logic        count_clear, count_down, count_up;
@@ -240,6 +240,10 @@ module sequencer (
     .GATED_CLK(search_clk)
   );
 
+  // a trip before the target count means the slope is too high
+  assign trial_clear = trip && phase < STEP_COUNT_TARGET - 1;
+  assign trim_next   = (trial_clear ? TRIM & ~trial_bit : TRIM) | (trial_bit >> 1);
+
   always_ff @(posedge search_clk or negedge reset_n)
     if (!reset_n) begin
       TRIM      <= '0;
@@ -250,9 +254,7 @@ module sequencer (
       TRIM      <= 6'b100000;
       trial_bit <= 6'b100000;
     end else if (state == TRIAL_HIGH && state_next != TRIAL_HIGH) begin
-      // a trip before the target count means the slope is too high
-      TRIM      <= (trip && phase < STEP_COUNT_TARGET - 1 ? TRIM & ~trial_bit : TRIM)
-                   | (trial_bit >> 1);
+      TRIM      <= trim_next;
       trial_bit <= trial_bit >> 1;
     end
 
@@ -313,7 +315,14 @@ module sequencer (
       if (state == START && TRIM_WR)                      CAL_DONE <= 1'b1;
       else if (state == CAL_END && state_next == IDLE)    CAL_DONE <= 1'b1;
 
+      // A search that ends at either end of the trim fails, because its last
+      // trial pointed beyond that end. The last trial decides only bit 0, so
+      // the check takes its outcome and the five bits above. This covers a
+      // search in which no trial saw its second trip as well, because each of
+      // its trials keeps its bit.
       if (state == TRIAL_LOW && state_next == CAL_END)    CAL_FAIL <= 1'b1;
+      else if (state == TRIAL_HIGH && state_next == CAL_END &&
+               (trial_clear ? TRIM[5:1] == 5'd0 : TRIM[5:1] == 5'd31)) CAL_FAIL <= 1'b1;
     end
 
 endmodule

@@ -23,6 +23,11 @@ xinvn COMP low VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
 xinvp COMP low VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 
 * wiring
+* The core's output pins sit at its bottom corners and this stage is centred below it, about
+* 16 um across and 4 um down on metal3 at 0.1 fF/um, so each input wire is estimated at 2 fF.
+* It sits in this cell so that every deck with the gain stage carries it.
+xwinp INP VSSA cparasitic c=2f
+xwinn INN VSSA cparasitic c=2f
 xwhigh high VSSA cparasitic c=3f
 xwlow low VSSA cparasitic c=3f
 xwtail tail VSSA cparasitic c=3f

@@ -13,6 +13,8 @@ module sequencer_tb;
   localparam int  AUTOZERO_CLOCKS = 30;
   localparam int  TRIAL_RESET_CLOCKS = 8;
   localparam int  FIRST_TRIP_LIMIT = 56;
+  localparam int  STEP_COUNT_LIMIT = 128;
+  localparam int  STEP_COUNT_TARGET = 127;
   localparam int  SYNCHRONISER_CLOCKS = 2;
   localparam int  SEARCH_TIMEOUT_CLOCKS = 2000;
 
@@ -59,9 +61,12 @@ module sequencer_tb;
   real untrimmed_slope = 1.0;
   real start_uv = 6000.0;
   int  latest_trip = NO_TRIP;
+  int  second_trip = NO_TRIP;
+  int  last_second_trip = NO_TRIP;
   int  reset_trip = NO_TRIP;
   int  signal_trip = NO_TRIP;
   int  ramp_clocks = 0;
+  int  high_clocks = 0;
   int  conversion = 0;
   real ramp_uv = 0.0;
   logic [15:0] comparator_pipe = '0;
@@ -76,9 +81,11 @@ module sequencer_tb;
 
     if (RAMP_RST !== 1'b0) begin
       ramp_clocks = 0;
+      high_clocks = 0;
       ramp_uv = RAMP_START === 1'b1 ? -start_uv : 0.0;
     end else begin
       ramp_clocks++;
+      if (SEL_HI === 1'b1) high_clocks++;
       ramp_uv += slope_uv(TRIM, untrimmed_slope);
     end
     if (AZ === 1'b1) conversion = 0;
@@ -91,23 +98,30 @@ module sequencer_tb;
       SLOPE:       decision = ramp_uv > (SEL_HI === 1'b1 ? 32000.0 : 0.0);
       STUCK_LOW:   decision = 1'b0;
       STUCK_HIGH:  decision = 1'b1;
-      // first trip on CAL_LO at a set clock, none on CAL_HI
-      LATEST:      decision = RAMP_RST === 1'b0 && SEL_LO === 1'b1 && ramp_clocks >= latest_trip;
+      // first trip on CAL_LO at a set clock of the ramp, second trip on
+      // CAL_HI at a set clock of the high phase and its own in the sixth trial
+      LATEST:      decision = RAMP_RST === 1'b0 &&
+                              (SEL_LO === 1'b1 ? ramp_clocks >= latest_trip :
+                               SEL_HI === 1'b1 &&
+                               high_clocks >= (conversion < 6 ? second_trip : last_second_trip));
       default:     decision = RAMP_RST === 1'b0;
     endcase
     comparator_pipe = {comparator_pipe[14:0], decision};
     COMP_LV <= comparator_pipe[comparator_lag];
   end
 
-  // unknown outputs
+  // unknown outputs on every clock from the first reset
   logic [41:0] outputs;
+  bit reset_applied = 1'b0;
   assign outputs = {RST, TX, SEL, AZ, SEL_COL, SEL_LO, SEL_HI, RAMP_RST, RAMP_START,
                     PH1, PH2, TRIM, CODE, CODE_VALID, CAL_DONE, CAL_FAIL};
 
-  task automatic count_unknown_outputs();
-    for (int i = 0; i < $bits(outputs); i++)
-      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
-  endtask
+  always @(negedge CLK) begin
+    if (RST_N === 1'b0) reset_applied = 1'b1;
+    if (reset_applied)
+      for (int i = 0; i < $bits(outputs); i++)
+        if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
+  end
 
   // two-phase clock
   bit phase_check = 1'b0;
@@ -199,7 +213,6 @@ module sequencer_tb;
     TRIM_WR = trim_write;
     TRIM_IN = trim_code;
     repeat (3) @(negedge CLK);
-    count_unknown_outputs();
     autozero_clocks = 0;
     trials = 0;
     trial_reset_clocks.delete();
@@ -313,8 +326,14 @@ module sequencer_tb;
   function automatic int expected_trim(input real untrimmed);
     int best = 0;
     for (int code = 0; code < 64; code++)
-      if (step_count(code, untrimmed) >= 127) best = code;
+      if (step_count(code, untrimmed) >= STEP_COUNT_TARGET) best = code;
     return best;
+  endfunction
+
+  // A search that ends at 63 kept its bit in the last trial, and one that
+  // ends at 0 cleared it, so either still points beyond the trim.
+  function automatic bit search_fails(input int code);
+    return code == 0 || code == 63;
   endfunction
 
   task automatic wait_search(output real end_us);
@@ -326,9 +345,11 @@ module sequencer_tb;
     end_us = ($realtime - release_time) / 1000.0;
   endtask
 
-  task automatic check_search(input logic [5:0] expected, input string name);
+  task automatic check_search(input logic [5:0] expected, input logic expected_fail,
+                              input string name);
     check(CAL_DONE === 1'b1, {name, ": no CAL_DONE"});
-    check(CAL_FAIL === 1'b0, {name, ": CAL_FAIL"});
+    check(CAL_FAIL === expected_fail,
+          $sformatf("%s: CAL_FAIL %b, expected %b", name, CAL_FAIL, expected_fail));
     check(TRIM === expected, $sformatf("%s: TRIM %0d, expected %0d", name, TRIM, expected));
     check(autozero_clocks == AUTOZERO_CLOCKS, $sformatf("%s: auto-zero %0d clocks", name, autozero_clocks));
     check(trials == 6, $sformatf("%s: %0d trials", name, trials));
@@ -361,9 +382,9 @@ module sequencer_tb;
 
     wait_search(end_us);
     if (end_us > search_end_us) search_end_us = end_us;
-    check_search(6'(expected), name);
-    $display("%s lag %0d: TRIM %0d (expected %0d), step count %0d, end %.3f us",
-             name, lag, TRIM, expected, step_count(TRIM, untrimmed), end_us);
+    check_search(6'(expected), search_fails(expected), name);
+    $display("%s lag %0d: TRIM %0d (expected %0d), step count %0d, CAL_FAIL %b, end %.3f us",
+             name, lag, TRIM, expected, step_count(TRIM, untrimmed), CAL_FAIL, end_us);
     check_idle(5, {name, ", SHUTTER held"});
     SHUTTER = 1'b0;
 
@@ -372,26 +393,37 @@ module sequencer_tb;
     run_read(1'b1, step_count(TRIM, untrimmed), {name, ", step read"});
   endtask
 
-  // Every first trip comes in the last clock that the sequencer allows, and
-  // no trial sees a second trip, so every high phase runs to count 128.
-  task automatic longest_search();
-    real end_us;
-    string name = "longest search";
+  // a search with every first trip in the last clock that the sequencer allows
+  task automatic latest_search(input int second, input int last_second, output real end_us);
     comparator_mode = LATEST;
     comparator_lag = 0;
     latest_trip = FIRST_TRIP_LIMIT - SYNCHRONISER_CLOCKS;
+    second_trip = second;
+    last_second_trip = last_second;
     reset_column(1'b0, 6'd0);
     wait_search(end_us);
     if (end_us > search_end_us) search_end_us = end_us;
-    check_search(6'd63, name);
+  endtask
+
+  task automatic check_trial_clocks(input int last_high_clocks, input string name);
     for (int i = 0; i < 6; i++) begin
       check(trial_low_clocks[i] == FIRST_TRIP_LIMIT,
             $sformatf("%s: trial %0d first trip after %0d clocks", name, i, trial_low_clocks[i]));
-      check(trial_high_clocks[i] == 128,
+      check(trial_high_clocks[i] == (i < 5 ? STEP_COUNT_LIMIT : last_high_clocks),
             $sformatf("%s: trial %0d high phase %0d clocks", name, i, trial_high_clocks[i]));
     end
-    $display("%s: first trips after %0d clocks, high phases %0d clocks, end %.3f us",
-             name, trial_low_clocks[0], trial_high_clocks[0], end_us);
+  endtask
+
+  // No trial sees a second trip, so every high phase runs to count 128 and
+  // the search fails at 63.
+  task automatic longest_search();
+    real end_us;
+    string name = "longest search";
+    latest_search(NO_TRIP, NO_TRIP, end_us);
+    check_search(6'd63, 1'b1, name);
+    check_trial_clocks(STEP_COUNT_LIMIT, name);
+    $display("%s: first trips after %0d clocks, high phases %0d clocks, CAL_FAIL %b, end %.3f us",
+             name, trial_low_clocks[0], trial_high_clocks[0], CAL_FAIL, end_us);
 
     // one clock later is a failed trial
     latest_trip = FIRST_TRIP_LIMIT - SYNCHRONISER_CLOCKS + 1;
@@ -400,6 +432,30 @@ module sequencer_tb;
     check(CAL_DONE === 1'b1 && CAL_FAIL === 1'b1, {name, ", one clock later: no CAL_FAIL"});
     check(trials == 1, $sformatf("%s, one clock later: %0d trials", name, trials));
     $display("first trip one clock later: CAL_FAIL %b after %.3f us", CAL_FAIL, end_us);
+  endtask
+
+  // The first five trials see their second trip in the last clock of the high
+  // phase and keep their bits. The sixth trips one clock before its count
+  // reaches the target and clears its bit, because a search that keeps every
+  // bit fails at 63.
+  task automatic longest_passing_search();
+    real end_us;
+    string name = "longest search without CAL_FAIL";
+    latest_search(STEP_COUNT_LIMIT - SYNCHRONISER_CLOCKS,
+                  STEP_COUNT_TARGET - SYNCHRONISER_CLOCKS - 1, end_us);
+    check_search(6'd62, 1'b0, name);
+    check_trial_clocks(STEP_COUNT_TARGET - 1, name);
+    $display("%s: first trips after %0d clocks, high phases %0d clocks and %0d in the last trial, %s",
+             name, trial_low_clocks[0], trial_high_clocks[0], trial_high_clocks[5],
+             $sformatf("TRIM %0d, CAL_FAIL %b, end %.3f us", TRIM, CAL_FAIL, end_us));
+
+    // one clock later the last trial reaches the target and keeps its bit
+    name = {name, ", last trip one clock later"};
+    latest_search(STEP_COUNT_LIMIT - SYNCHRONISER_CLOCKS,
+                  STEP_COUNT_TARGET - SYNCHRONISER_CLOCKS, end_us);
+    check_search(6'd63, 1'b1, name);
+    check_trial_clocks(STEP_COUNT_TARGET, name);
+    $display("last trip one clock later: TRIM %0d, CAL_FAIL %b after %.3f us", TRIM, CAL_FAIL, end_us);
   endtask
 
   task automatic failing_search(input int mode, input string name);
@@ -421,7 +477,6 @@ module sequencer_tb;
     TRIM_WR = 1'b1;
     TRIM_IN = 6'd32;
     repeat (4) @(negedge CLK);
-    count_unknown_outputs();
 
     // divider runs from its own reset
     DIV_RST_N = 1'b1;
@@ -435,7 +490,6 @@ module sequencer_tb;
     SHUTTER = 1'b1;
     #(CLOCK_NS / 4) RST_N = 1'b1;
     repeat (4) @(negedge CLK);
-    count_unknown_outputs();
     check(CAL_DONE === 1'b1 && CAL_FAIL === 1'b0 && TRIM === 6'd32, "TRIM_WR at reset release");
     check(autozero_clocks == 0 && trials == 0, "search ran after TRIM_WR");
     check_idle(10, "SHUTTER high at reset release");
@@ -481,7 +535,10 @@ module sequencer_tb;
     search(0.75, 4, 6.0);
     search(0.85, 5, 9.0);
     search(1.15, 5, 7.0);
+    search(0.50, 4, 6.0);
+    search(2.00, 4, 6.0);
     longest_search();
+    longest_passing_search();
 
     // searches that must fail
     failing_search(STUCK_LOW, "stuck low");

@@ -49,7 +49,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | reset_trip (own row) | at least 32 counts over 8 mismatch samples | 37.3 counts (worst of 8 samples) | reset_trip |
 | dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.357 to -0.297 mV over 8 samples | cg |
 
-In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 47.8 ns at every corner on its extracted layout (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met. That configuration holds only the rows that failed at a crossing of the specification's ranges and were mended, at those crossings. The full sweep is in doc/crossings.rst. Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
+In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 41.9 ns at every corner on its extracted layout with the gain stage's input wires as its load (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met. That configuration holds only the rows that failed at a crossing of the specification's ranges and were mended, at those crossings. The full sweep is in doc/crossings.rst. Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
 
 The whole-column codes are converged to within one count. The column deck at its own tolerance (reltol 2e-3 with chgtol 1e-18) and at reltol 1e-4 with chgtol 1e-18 gave codes within one count of each other at the four corners (doc/convergence.rst, `make convergence`). The supply-ripple deck with no ripple gives 3.2, 1.4, 2.1 and 2.7 e- at typical, slow, fast and slow_cold (`make ripple-zero`), against 6.4, 10.2, 6.4 and 4.9 e- with the ripple.
 
