@@ -248,4 +248,4 @@ The A B B A pair makes gatep and gaten, and OUTP and OUTN, cross the axis. Each 
 Symmetric core shows the schematic's own offset
 -----------------------------------------------
 
-With the mirrored tracks the comparator bench's residual offset over its 8 mismatch samples at typical went from -5.19 to -0.84 counts to -6.85 to -0.71 counts. Over 32 samples (``signoff sim`` of the comparator bench with ``--samples 32``, extracted core) the earlier layout gave a mean of -2.34 counts with a standard deviation of 1.54, and the mirrored layout -3.03 counts with 1.86. The 2 fF input wires of the gain stage alone left the earlier layout's 8 samples unchanged, and the smaller output capacitors alone left the schematic's 8 samples unchanged within 0.01 counts. The shift of the mean is the schematic's own offset, which the earlier layout's unequal coupling of AZ into the two gates happened to cancel. The sample values also move because the extraction lists the devices in another order, so each sample draws other values for them. The worst sample stays 1.15 counts inside the comparator_offset row.
+With the mirrored tracks the comparator bench's residual offset over its 8 mismatch samples at typical went from -5.19 to -0.84 counts to -6.85 to -0.71 counts. Over 32 samples (``signoff sim`` of the comparator bench with ``--samples 32``, extracted core) the earlier layout gave a mean of -2.34 counts with a standard deviation of 1.54, and the mirrored layout -3.03 counts with 1.86. The 2 fF input wires of the gain stage alone left the earlier layout's 8 samples unchanged, and the smaller output capacitors alone left the schematic's 8 samples unchanged within 0.01 counts. The shift of the mean is the schematic's own offset, which the earlier layout's unequal coupling of AZ into the two gates happened to cancel. The two extracted netlists also list the core's devices in another order, so a sample of one need not draw the same values for each device as the same sample of the other. The worst sample stays 1.15 counts inside the comparator_offset row.
