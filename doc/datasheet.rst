@@ -348,7 +348,7 @@ The preamp's output time constant after auto-zero, from the extracted layout in 
 
 .. include:: characteristics.rst
 
-The decks also print figures that no row of the specification judges. The table gives them from the same run, on the schematic with the extracted comparator core. The whole-column decks run at reltol 2e-3 with chgtol 1e-18, which puts every code of the column deck within one count of a run at reltol 1e-4 at the four corners (Convergence of the whole-column codes). The trip counts are those of the first dark read after the shutter, and TX, its rail and COL's movement are those of the second dark read. The first-read and full-well decks run the pixel, the comparator core and TX's rail and driver with bench controls at reltol 1e-4 with chgtol 1e-18.
+The decks also print figures that no row of the specification judges. The table gives them from the same run, on the schematic with the extracted comparator core. The whole-column decks run at reltol 2e-3 with chgtol 1e-18, which puts every code of the column deck within one count of a run at reltol 1e-4 at the four corners (Convergence of the whole-column codes). The trip counts are those of the first dark read after the shutter, and TX, its rail and COL's movement are those of the second dark read. AZ's switch kicks COL through C_IN1 by several hundred microvolts when it opens, and the pixel's hold loop restores it within about 1 us. COL's settling across the reset conversion is therefore taken from just before AZ falls to the end of the conversion, 1.35 us later, and the kick that remains when the reset conversion trips, about 0.5 us after AZ falls, is given on its own. At 250 uV a count, both are under a quarter of a count. The first-read and full-well decks run the pixel, the comparator core and TX's rail and driver with bench controls at reltol 1e-4 with chgtol 1e-18.
 
 .. list-table::
    :header-rows: 1
@@ -367,21 +367,21 @@ The decks also print figures that no row of the specification judges. The table 
      - ramp
    * - kick of the reset switch (mV)
      - 2.77
-     - 1.89
+     - 1.90
      - 3.88
-     - 2.02
+     - 1.99
      - ramp
    * - reset trip, counts after the ramp's release
-     - 41.8
-     - 42.8
-     - 42.7
-     - 40.9
+     - 40.7
+     - 41.6
+     - 41.7
+     - 39.7
      - column
    * - first dark read less the second (counts)
      - 0
      - 0
      - -1
-     - 0
+     - -1
      - column
    * - TX fall, 90 to 10 % of the rail (ns)
      - 84.0
@@ -395,23 +395,29 @@ The decks also print figures that no row of the specification judges. The table 
      - 25.2
      - 19.2
      - column
-   * - COL's movement over the 80 ns before the reset conversion (uV)
-     - 499
-     - 436
-     - 522
-     - 396
+   * - COL's movement from just before AZ falls to the end of the reset conversion (uV)
+     - 28
+     - 34
+     - 24
+     - 32
+     - column
+   * - COL at the reset trip less COL at the end of the reset conversion (uV)
+     - -19
+     - -57
+     - 18
+     - -55
      - column
    * - COL's movement over the 300 ns before the signal conversion (uV)
      - 0
      - 2
      - 0
-     - 0
+     - 1
      - column
    * - dark read after 200 e- less the steady dark read (counts)
-     - 2.60
-     - 3.45
-     - 2.38
-     - 4.62
+     - 2.61
+     - 3.46
+     - 2.34
+     - 4.58
      - first_read
    * - electrons left in a full well after its transfer
      - 0

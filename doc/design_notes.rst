@@ -132,7 +132,7 @@ With the larger switched capacitor alone, the ramp at code 32 deviated from its 
 First read falls in the ramp bank's settling
 --------------------------------------------
 
-With the ramp clock at CLK/32 and the filter on the copy mirror's gate, the column deck at slow_cold put the first dark read after the shutter 9 counts below the last dark read, and the supply-ripple deck put it 10 counts below its second read, while at fast the supply-ripple deck's first two reads agreed, and at typical and slow, in a run without the filter, they lay within one count (``signoff sim`` of both decks, schematic with the extracted comparator core). The decks release RST_N 1 us after VDDA and start the first read at 4.1 us, so its conversions come about 7.7 us after VDDA rises. At typical the bank has only just settled then (ramp bench), and at slow_cold it settles later. The datasheet asks for RST_N at least 10 us after VDDA. In the clean-clone run, with the ramp loop's degeneration at 180 um (Ramp clock set the cost of a read), the column deck put the first dark read 0, 1, -3 and -3 counts off the last dark read at typical, slow, fast and slow_cold. The whole-column decks now follow the start-up rules, with DIV_RST_N released at 0.2 us, RST_N at 10.3 us and the first read at 12.4 us. With the transfer gate's slower fall and the pinned bench photodiode, the column deck of the clean-clone run puts the first dark read 0, 0, -1 and 0 counts off the second at typical, slow, fast and slow_cold.
+With the ramp clock at CLK/32 and the filter on the copy mirror's gate, the column deck at slow_cold put the first dark read after the shutter 9 counts below the last dark read, and the supply-ripple deck put it 10 counts below its second read, while at fast the supply-ripple deck's first two reads agreed, and at typical and slow, in a run without the filter, they lay within one count (``signoff sim`` of both decks, schematic with the extracted comparator core). The decks release RST_N 1 us after VDDA and start the first read at 4.1 us, so its conversions come about 7.7 us after VDDA rises. At typical the bank has only just settled then (ramp bench), and at slow_cold it settles later. The datasheet asks for RST_N at least 10 us after VDDA. In the clean-clone run, with the ramp loop's degeneration at 180 um (Ramp clock set the cost of a read), the column deck put the first dark read 0, 1, -3 and -3 counts off the last dark read at typical, slow, fast and slow_cold. The whole-column decks now follow the start-up rules, with DIV_RST_N released at 0.2 us, RST_N at 10.3 us and the first read at 12.4 us. With the transfer gate's slower fall and the pinned bench photodiode, the column deck put the first dark read 0, 0, -1 and 0 counts off the second at typical, slow, fast and slow_cold, and with the comparator core's smaller output capacitors the clean-clone run named in README.md puts it 0, 0, -1 and -1 counts off.
 
 At fast the column deck's three dark reads gave 2, -3 and 6 counts before that change and 3, -2 and 6 in the clean-clone run. The first-read deck at fast shows 6 counts between steady reads at reltol 2e-3 with chgtol 1e-18 and under one count at reltol 1e-3 with chgtol 1e-18, so the decks' reltol still moves the codes at fast.
 

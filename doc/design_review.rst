@@ -96,12 +96,12 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The bench photodiode sat 0.9 V below the sense node, so the first read's dark code was 14 to 112 counts off the steady one, which failed the function row at slow and the supply-ripple row.
      - serious
      - The bench photodiode follows the sense node until its release before the shutter, and the sequencer's SHUTTER empties it through the sense node before the first read. Its hold after release is 1 fS, because 1 pS leaked about 80 e- in a read. The shutter ends with a read's transfer on the floating sense node, because TX's spill into the photodiode depends on the sense node's impedance (design notes).
-     - benches/first_read.sp, the shortest run, reproduced the shift that remained with the earlier shutter (-3.2 to -9.9 counts) and gives 0.09 to 0.46 counts with the present one at the four corners (first_read_pixel row, reltol 1e-4 and chgtol 1e-18). The column deck prints first_dark_shift at every corner. With the transfer gate's slower fall and the pinned bench photodiode (E6, T3), the clean-clone run puts it at 0, 0, -1 and 0 counts at typical, slow, fast and slow_cold. The function and dark-level rows use the second dark read, and the supply-ripple deck a dark read on a clean supply right after the shutter.
+     - benches/first_read.sp, the shortest run, reproduced the shift that remained with the earlier shutter (-3.2 to -9.9 counts) and gives 0.09 to 0.46 counts with the present one at the four corners (first_read_pixel row, reltol 1e-4 and chgtol 1e-18). The column deck prints first_dark_shift at every corner. With the transfer gate's slower fall and the pinned bench photodiode (E6, T3), the clean-clone run puts it at 0, 0, -1 and -1 counts at typical, slow, fast and slow_cold. The function and dark-level rows use the second dark read, and the supply-ripple deck a dark read on a clean supply right after the shutter.
    * - D3
      - The ramp's held reset level followed VDDA by 0.13 to 0.15 while the column followed it by 0.27 to 0.37 and the running ramp by 0.40, which left 27 to 42 e- of ripple error.
      - serious
      - The reset taps hang from two pmos diodes below VDDA and follow it by 0.29 to 0.31, and the ramp capacitor's split puts about 0.3 of it on the running ramp.
-     - An AC run of the pixel, comparator and ramp in reset at 100 kHz at the four corners (held_level_tracking row). The supply-ripple deck at every corner, against a clean dark read. The clean-clone run gives 6.4, 10.2, 6.4 and 4.9 e- at typical, slow, fast and slow_cold (supply_ripple row), and the same deck with no ripple 3.2, 1.4, 2.1 and 2.7 e- (E10). At the earlier default chgtol a run with no ripple at fast gave the same 563-count split as with ripple (design notes).
+     - An AC run of the pixel, comparator and ramp in reset at 100 kHz at the four corners (held_level_tracking row). The supply-ripple deck at every corner, against a clean dark read. The clean-clone run gives 6.4, 11.0, 6.4 and 4.9 e- at typical, slow, fast and slow_cold (supply_ripple row), and the same deck with no ripple 3.2, 1.4, 2.1 and 2.7 e- (E10). At the earlier default chgtol a run with no ripple at fast gave the same 563-count split as with ripple (design notes).
    * - D4
      - The ramp dropped 7 to 17 mV when RAMP_RST opened, so the reset trip landed at count 123 to 127 of 128 at slow.
      - serious
@@ -140,7 +140,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - D11
      - At fast COL moved 139 to 149 uV over the last 300 ns before a signal conversion.
      - minor
-     - Bounded by a print. In the clean-clone run COL moves 1 to 4 uV over the 300 ns before the signal conversion at every corner, with the photodiode's leak removed (design notes). The 430 to 516 uV that the earlier print gave over the 80 ns between AZ opening and the reset conversion was the AZ switch's kick through C_IN1, not the pixel's settling (E7).
+     - Bounded by a print. In the clean-clone run COL moves 0 to 2 uV over the 300 ns before the signal conversion at every corner, with the photodiode's leak removed (design notes). The 430 to 516 uV that the earlier print gave over the 80 ns between AZ opening and the reset conversion was the AZ switch's kick through C_IN1, not the pixel's settling (E7).
      - The column deck (settle_az_uv, reset_trip_residue_uv, settle_signal_uv).
    * - S1
      - The ramp's kick put the first trip of a trial past the 64-clock limit at slow, so CAL_FAIL ended the search.

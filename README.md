@@ -22,20 +22,20 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| conversion_gain | at least 100 uV/e- | 178.8 uV/e- | cg |
-| function_typ | 50 to 500 LSB | 139 LSB | column |
+| conversion_gain | at least 100 uV/e- | 179.0 uV/e- | cg |
+| function_typ | 50 to 500 LSB | 138 LSB | column |
 | dark_level | -32 to 128 LSB | 1 LSB | column |
-| noise | at most 3.0 e- rms | 2.17 e- rms | noise (CDS-weighted .noise estimate) |
-| noise_analog (stretch) | at most 1.5 e- rms | 2.09 e- rms, not met | noise (CDS-weighted .noise estimate) |
+| noise | at most 3.0 e- rms | 2.19 e- rms | noise (CDS-weighted .noise estimate) |
+| noise_analog (stretch) | at most 1.5 e- rms | 2.11 e- rms, not met | noise (CDS-weighted .noise estimate) |
 | trim_span_low | at most 0.70 | 0.680 | ramp |
 | trim_span_high | at least 1.30 | 1.310 | ramp |
 | trim_cover_low | at most 1.0 | 0.682 | ramp |
 | trim_cover_high | at least 1.0 | 1.314 | ramp |
 | trim_monotonic | at least 0.1 % over 8 mismatch samples | 0.667 % (worst of 8 samples) | ramp |
-| supply_ripple | at most 20 e- | 6.4 e- (4.9 to 10.2 e- over the four corners) | psrr |
-| power | at most 400 uW | 315.6 uW (VDDA 188.8 uW, VDDD 126.7 uW, of which the logic 126.4 uW) | power |
-| pixel_loop | at least 60 deg | 96.2 deg | pixel_loop |
-| comparator_loop | at least 60 deg | 95.5 deg | comparator_loop |
+| supply_ripple | at most 20 e- | 6.4 e- (4.9 to 11.0 e- over the four corners) | psrr |
+| power | at most 400 uW | 315.8 uW (VDDA 188.8 uW, VDDD 127.0 uW, of which the logic 126.6 uW) | power |
+| pixel_loop | at least 60 deg | 96.3 deg | pixel_loop |
+| comparator_loop | at least 60 deg | 96.0 deg | comparator_loop |
 | ramp_loop | at least 60 deg | 87.8 deg | ramp_loop |
 | startup | 0.5 to 2.0 | 1.018 | startup (whole column with its sequencer) |
 | logic_bench | 0 failures | 0 | logic (Icarus) |
@@ -43,15 +43,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | reset_unknowns | 0 | 0 | logic (Icarus) |
 | held_level_tracking (own row) | -0.1 to 0.1 | -0.021 | supply_gains |
 | tx_fall (own row) | at least 50 ns | 84.0 ns (62.8 ns at fast) | column |
-| first_read_pixel (own row) | -2 to 2 counts | 0.38 counts (-0.45 to 0.39 over the four corners) | first_read |
+| first_read_pixel (own row) | -2 to 2 counts | 0.38 counts (-0.44 to 0.39 over the four corners) | first_read |
 | full_well_transfer (own row) | at most 1 e- | 0 e- | full_well |
-| comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -5.19 to -0.85 counts over 8 samples | comparator |
-| reset_trip (own row) | at least 32 counts over 8 mismatch samples | 37.3 counts (worst of 8 samples) | reset_trip |
-| dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.357 to -0.297 mV over 8 samples | cg |
+| comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -6.85 to -0.71 counts over 8 samples | comparator |
+| reset_trip (own row) | at least 32 counts over 8 mismatch samples | 35.5 counts (worst of 8 samples) | reset_trip |
+| dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.379 to -0.295 mV over 8 samples | cg |
 
 In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 41.9 ns at every corner on its extracted layout with the gain stage's input wires as its load (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met. That configuration holds only the rows that failed at a crossing of the specification's ranges and were mended, at those crossings. The full sweep is in doc/crossings.rst. Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
 
-The whole-column codes are converged to within one count. The column deck at its own tolerance (reltol 2e-3 with chgtol 1e-18) and at reltol 1e-4 with chgtol 1e-18 gave codes within one count of each other at the four corners (doc/convergence.rst, `make convergence`). The supply-ripple deck with no ripple gives 3.2, 1.4, 2.1 and 2.7 e- at typical, slow, fast and slow_cold (`make ripple-zero`), against 6.4, 10.2, 6.4 and 4.9 e- with the ripple.
+The whole-column codes are converged to within one count. The column deck at its own tolerance (reltol 2e-3 with chgtol 1e-18) and at reltol 1e-4 with chgtol 1e-18 gave codes within one count of each other at the four corners (doc/convergence.rst, `make convergence`). The supply-ripple deck with no ripple gives 3.2, 1.4, 2.1 and 2.7 e- at typical, slow, fast and slow_cold (`make ripple-zero` on the commit of the clean-clone run), against 6.4, 11.0, 6.4 and 4.9 e- with the ripple.
 
 ## Tools
 
@@ -77,11 +77,11 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 41.6 minutes of wall time and 307 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's rows took 2470 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 35 to 36 minutes of analysis time a corner (about 155000 time points) and the column deck 21 to 22 minutes (about 109000 time points), both with all eight cores busy.
+In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 48.5 minutes of wall time and 357 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's rows took 2875 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 39 to 41 minutes of analysis time a corner (about 200000 time points) and the column deck 27 to 32 minutes (about 140000 time points), both with all eight cores busy. Two earlier clean-clone runs of the same benches, with the ngspice that this machine had then, took 41.6 and 47.0 minutes and 307 and 354 CPU minutes, with about 155000 and 109000 time points in those two decks.
 
-One read at typical alone, the column deck cut to its shutter and first dark read (28.2 us simulated), took 734 s of analysis time and 50151 time points with the stock ngspice, alone on the machine and on one thread (`signoff sim` on the schematic with the extracted comparator core). Of those points about 22000 fall before the read, in the 10.3 us of the start-up rules and the shutter (counted by phase in the design notes). Of a read's time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read).
+The ngspice that this machine has now takes more time points for the same deck. One read at typical, the column deck cut to its shutter and first dark read (28.2 us simulated), took 64499 time points and 774 s of analysis time on the design before the comparator core's output capacitors were cut, and 64476 points and 802 s on the design of the clean-clone run, three runs side by side beside four others (`signoff sim` on the schematic with the extracted comparator core). The same cut deck had taken 50151 points and 734 s alone on the machine with the earlier ngspice. The deck's first 12 us took 26800 points on both designs. Of a read's time points about 1800 fell in each microsecond with the earlier ngspice, whatever the phase, and the 10.3 us before the release of RST_N took 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read).
 
-The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. A second clean-clone run of the same benches, on a later commit that changed only documents, took 47.0 minutes and 354 CPU minutes with the same figures. The wall time is therefore at the budget, but the supply-ripple and column decks are not, and with the converged tolerance they cannot be while the ramp's clock runs through every read. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 16 minutes a deck of a shutter and two reads, with the model's block runs, that is about 160 CPU minutes more, and CI would then need an estimated 55 to 70 minutes of wall time. The pending list says so (ci_budget).
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The wall time is over it, and the supply-ripple and column decks take up to twice the 20 minutes. With the converged tolerance they cannot meet it while the ramp's clock runs through every read. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 200 CPU minutes more, and CI would then need an estimated 65 to 80 minutes of wall time. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
