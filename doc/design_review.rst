@@ -166,7 +166,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The whole column cut to a shutter and two dark reads gave codes 2 to 3 counts from a run at reltol 1e-4 with chgtol 1e-18, and no deck had a convergence record.
      - serious
      - TX falls through a slew-limited driver and the bench photodiode is a pinned well (E6, T3). ``make convergence`` runs the column deck at the four corners at its own setting and at reltol 1e-4 with chgtol 1e-18, and doc/convergence_table.tcl writes the table of both codes and their differences. The decks' setting is chosen from it.
-     - ``make convergence`` (Convergence of the whole-column codes). Not run in CI, because the tight run took about 30 minutes a corner with the faster ngspice build and other runs beside it.
+     - ``make convergence`` (Convergence of the whole-column codes). Not run in CI, because the tight run took 29 to 31 minutes of analysis time a corner with the stock ngspice and eight runs side by side.
    * - E1 (cont.)
      - The ramp clock's edges set about two thirds of a read's time points.
      - serious

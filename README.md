@@ -51,7 +51,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 
 In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 41.9 ns at every corner on its extracted layout with the gain stage's input wires as its load (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met. That configuration holds only the rows that failed at a crossing of the specification's ranges and were mended, at those crossings. The full sweep is in doc/crossings.rst. Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
 
-The whole-column codes are converged to within one count. The column deck at its own tolerance (reltol 2e-3 with chgtol 1e-18) and at reltol 1e-4 with chgtol 1e-18 gave codes within one count of each other at the four corners (doc/convergence.rst, `make convergence`). The supply-ripple deck with no ripple gives 3.2, 1.4, 2.1 and 2.7 e- at typical, slow, fast and slow_cold (`make ripple-zero` on the commit of the clean-clone run), against 6.4, 11.0, 6.4 and 4.9 e- with the ripple.
+The whole-column codes are converged to within one count. The column deck at its own tolerance (reltol 2e-3 with chgtol 1e-18) and at reltol 1e-4 with chgtol 1e-18 gave codes within one count of each other at the four corners (doc/convergence.rst, `make convergence` on the design of the clean-clone run, with the stock ngspice). The supply-ripple deck with no ripple gives 3.2, 1.4, 2.1 and 2.7 e- at typical, slow, fast and slow_cold (`make ripple-zero` on the commit of the clean-clone run), against 6.4, 11.0, 6.4 and 4.9 e- with the ripple.
 
 ## Tools
 
@@ -77,11 +77,11 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 48.5 minutes of wall time and 357 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's rows took 2875 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 39 to 41 minutes of analysis time a corner (about 200000 time points) and the column deck 27 to 32 minutes (about 140000 time points), both with all eight cores busy. Two earlier clean-clone runs of the same benches, with the ngspice that this machine had then, took 41.6 and 47.0 minutes and 307 and 354 CPU minutes, with about 155000 and 109000 time points in those two decks.
+In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 48.5 minutes of wall time and 357 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's rows took 2875 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 39 to 41 minutes of analysis time a corner and the column deck 27 to 32 minutes, both with all eight cores busy. Two earlier clean-clone runs of the same benches, with the ngspice that this machine had then, took 41.6 and 47.0 minutes and 307 and 354 CPU minutes.
 
-The ngspice that this machine has now takes more time points for the same deck. One read at typical, the column deck cut to its shutter and first dark read (28.2 us simulated), took 64499 time points and 774 s of analysis time on the design before the comparator core's output capacitors were cut, and 64476 points and 802 s on the design of the clean-clone run, three runs side by side beside four others (`signoff sim` on the schematic with the extracted comparator core). The same cut deck had taken 50151 points and 734 s alone on the machine with the earlier ngspice. The deck's first 12 us took 26800 points on both designs. Of a read's time points about 1800 fell in each microsecond with the earlier ngspice, whatever the phase, and the 10.3 us before the release of RST_N took 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read).
+A deck's cost is its time points, and the load on the machine sets the seconds they take. The column configuration's specification rows alone, `signoff run signoff/column.toml --only spec -j 6` on the design of the clean-clone run, took 1767 s. In that run the supply-ripple deck accepted 153214 to 157964 time points a corner (196272 to 204250 with the rejected ones) in 1039 to 1057 s of analysis time, and the column deck accepted 107955 to 111328 (138222 to 143887) in 706 to 765 s. The earlier clean-clone runs accepted about 155000 and 109000 time points in those decks, so the ngspice that this machine has now takes the same steps as the earlier one. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read). Cutting the comparator core's output capacitors left a read's cost as it was. The column deck cut to its shutter and first dark read (28.2 us simulated) took 64499 and 64476 time points with the rejected ones on the designs before and after the cut (`signoff sim` on the schematic with the extracted comparator core).
 
-The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The wall time is over it, and the supply-ripple and column decks take up to twice the 20 minutes. With the converged tolerance they cannot meet it while the ramp's clock runs through every read. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 200 CPU minutes more, and CI would then need an estimated 65 to 80 minutes of wall time. The pending list says so (ci_budget).
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. In the clean-clone run the wall time was over it, and the supply-ripple and column decks took up to twice the 20 minutes with the drawn core's and the crossings' configurations running beside them. Run alone, the specification rows kept both decks under 18 minutes a corner, so the budget depends on how CI shares the cores as much as on the decks. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 200 CPU minutes more, and CI would then need an estimated 65 to 80 minutes of wall time. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
