@@ -77,11 +77,11 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 48.5 minutes of wall time and 357 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's rows took 2875 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 39 to 41 minutes of analysis time a corner and the column deck 27 to 32 minutes, both with all eight cores busy. Two earlier clean-clone runs of the same benches, with the ngspice that this machine had then, took 41.6 and 47.0 minutes and 307 and 354 CPU minutes.
+In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 29.5 minutes of wall time and 212 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's specification rows took 1731 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 24 to 26 minutes of analysis time a corner and the column deck 14.5 to 17 minutes, with all eight cores busy. The supply-ripple deck accepted 153214 to 157964 time points a corner and the column deck 107955 to 111328.
 
-A deck's cost is its time points, and the load on the machine sets the seconds they take. The column configuration's specification rows alone, `signoff run signoff/column.toml --only spec -j 6` on the design of the clean-clone run, took 1767 s. In that run the supply-ripple deck accepted 153214 to 157964 time points a corner (196272 to 204250 with the rejected ones) in 1039 to 1057 s of analysis time, and the column deck accepted 107955 to 111328 (138222 to 143887) in 706 to 765 s. The earlier clean-clone runs accepted about 155000 and 109000 time points in those decks, so the ngspice that this machine has now takes the same steps as the earlier one. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read). Cutting the comparator core's output capacitors left a read's cost as it was. The column deck cut to its shutter and first dark read (28.2 us simulated) took 64499 and 64476 time points with the rejected ones on the designs before and after the cut (`signoff sim` on the schematic with the extracted comparator core).
+A deck's time points are the same from run to run, and the load and speed of the machine set the seconds they take. An earlier clean-clone run of the same design gave the same figures and took 48.5 minutes and 357 CPU minutes, with 39 to 41 and 27 to 32 minutes in those two decks. Two clean-clone runs before the comparator core was mirrored took 41.6 and 47.0 minutes and 307 and 354 CPU minutes, with about 155000 and 109000 accepted time points in those decks, so the ngspice that this machine has now takes the same steps as the earlier one. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read). Cutting the comparator core's output capacitors left a read's cost as it was. The column deck cut to its shutter and first dark read (28.2 us simulated) took 64499 and 64476 time points, rejected ones included, on the designs before and after the cut (`signoff sim` on the schematic with the extracted comparator core).
 
-The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. In the clean-clone run the wall time was over it, and the supply-ripple and column decks took up to twice the 20 minutes with the drawn core's and the crossings' configurations running beside them. Run alone, the specification rows kept both decks under 18 minutes a corner, so the budget depends on how CI shares the cores as much as on the decks. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At about 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 200 CPU minutes more, and CI would then need an estimated 65 to 80 minutes of wall time. The pending list says so (ci_budget).
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The clean-clone run kept the wall time within it, but the supply-ripple deck took up to 26 minutes a corner, and the earlier run of the same design took 48.5 minutes. At the converged tolerance the ramp's clock sets most of a read's time points, so the supply-ripple deck, the longest, does not fit in 20 minutes on this machine. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At 15 to 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 150 to 200 CPU minutes more, and CI would then need an estimated 50 to 80 minutes of wall time, depending on the machine as the two runs above show. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
