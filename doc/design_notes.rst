@@ -245,6 +245,21 @@ Comparator core's tracks were not mirrored
 
 The A B B A pair makes gatep and gaten, and OUTP and OUTN, cross the axis. Each net ran on one track of its own, gatep at y 30.5 um and gaten at 31.1, OUTP at 17.4 and OUTN at 18.0, so the two sides saw different neighbours. Extracted, gate to VDDA was 2.08 against 2.37 fF and output to VSSA 7.21 against 6.22 fF. Each pair of nets now runs on two levels that swap at the axis, which gives 2.25 against 2.29 fF and 6.34 against 6.00 fF. A first form of the swap crossed gatep over on metal3, about 3 um below the AZ line. It coupled AZ into gatep by 0.203 fF against 0.146 fF into gaten, and the offset that core_tau prints rose from about 0.05 to 0.6 mV, about 10 mV for each femtofarad of imbalance. The crossings are now on metal1 and metal2 below the pair's gate contacts, with AZ at 0.156 and 0.154 fF and an offset of 0.10 to 0.16 mV. The schematic alone gives 0.08 to 0.13 mV, so the earlier layout's 0.05 mV came from an imbalance that happened to cancel it.
 
+AZ settling print measured the switch's kick
+--------------------------------------------
+
+The column deck's settle_az_uv took COL at the edge where AZ falls and at the start of the reset conversion, 80 ns later, and gave 396 to 522 uV. AZ's switch puts its charge on COL through C_IN1 when it opens, and the pixel's hold loop takes about 1 us to restore it. In a copy of the column deck cut after the second read (37 us, typical, ``signoff sim``, schematic with the extracted comparator core) COL lay 720 uV below its level before AZ 6 ns after AZ fell, 497 uV below at 80 ns and 41 uV below at 400 ns. The print now takes COL just before AZ falls and at the end of the reset conversion, and a second print gives what is left of the kick at the reset trip. Both are under a quarter of a count at the four corners.
+
+Reset test looked at three instants
+-----------------------------------
+
+The sequencer bench counted unknown outputs after the first reset, after the release of RST_N and in each reset of a search, so an output that went unknown between those instants passed. With CODE_VALID forced to Z for 20 ns at 100 us the bench printed 0 unknown outputs. It now counts them on every clock from the first reset onward, and the same forced Z gives 2.
+
+Run times compared two counts of time points
+--------------------------------------------
+
+ngspice prints the transient time points with the rejected ones and the accepted ones apart. The run times once set a count with the rejected points (64476 for the column deck cut to its shutter and first dark read, 28.2 us) against an accepted count of an earlier run (50151), and concluded that this machine's ngspice takes more steps. The ratio of the two, 1.29, is that of all to accepted points in the whole column deck at typical (139818 to 108683), whose accepted count matches the earlier ngspice's 108770. README.md now gives accepted counts, and the rejected ones only where it says so. The cut deck took 64499 and 64476 points with the rejected ones before and after the comparator core's output capacitors were cut (``signoff sim``, schematic with the extracted comparator core), so that change left a read's cost as it was.
+
 Symmetric core shows the schematic's own offset
 -----------------------------------------------
 
