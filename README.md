@@ -77,11 +77,11 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 29.5 minutes of wall time and 212 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's specification rows took 1731 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 24 to 26 minutes of analysis time a corner and the column deck 14.5 to 17 minutes, with all eight cores busy. The supply-ripple deck accepted 153214 to 157964 time points a corner and the column deck 107955 to 111328.
+In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 27.5 minutes of wall time and 199 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's specification rows took 1618 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 21 to 23 minutes of analysis time a corner and the column deck 15 to 16.5 minutes, with all eight cores busy. The supply-ripple deck accepted 153214 to 157964 time points a corner and the column deck 107955 to 111328.
 
-A deck's time points are the same from run to run, and the load and speed of the machine set the seconds they take. An earlier clean-clone run of the same design gave the same figures and took 48.5 minutes and 357 CPU minutes, with 39 to 41 and 27 to 32 minutes in those two decks. Two clean-clone runs before the comparator core was mirrored took 41.6 and 47.0 minutes and 307 and 354 CPU minutes, with about 155000 and 109000 accepted time points in those decks, so the ngspice that this machine has now takes the same steps as the earlier one. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read). Cutting the comparator core's output capacitors left a read's cost as it was (design notes, Run times compared two counts of time points).
+A deck's time points are the same from run to run, and the load and speed of the machine set the seconds they take. Two earlier clean-clone runs of the same design gave the same figures and took 29.5 and 48.5 minutes and 212 and 357 CPU minutes, with 24 to 26 and 39 to 41 minutes in the supply-ripple deck. Two clean-clone runs before the comparator core was mirrored took 41.6 and 47.0 minutes and 307 and 354 CPU minutes, with about 155000 and 109000 accepted time points in those decks, so the ngspice that this machine has now takes the same steps as the earlier one. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read). Cutting the comparator core's output capacitors left a read's cost as it was (design notes, Run times compared two counts of time points).
 
-The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The clean-clone run kept the wall time within it, but the supply-ripple deck took up to 26 minutes a corner, and the earlier run of the same design took 48.5 minutes. At the converged tolerance the ramp's clock sets most of a read's time points, so the supply-ripple deck, the longest, does not fit in 20 minutes on this machine. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At 15 to 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 150 to 200 CPU minutes more, and CI would then need an estimated 50 to 80 minutes of wall time, depending on the machine as the two runs above show. The pending list says so (ci_budget).
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The clean-clone run kept the wall time within it, but the supply-ripple deck took up to 23 minutes a corner, and an earlier run of the same design took 48.5 minutes. At the converged tolerance the ramp's clock sets most of a read's time points, so the supply-ripple deck, the longest, does not fit in 20 minutes on this machine. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At 15 to 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 150 to 200 CPU minutes more, and CI would then need an estimated 50 to 80 minutes of wall time, depending on the machine as the runs above show. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
