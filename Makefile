@@ -7,20 +7,25 @@ PYTHON       := python3
 STDCELL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_SOURCES := rtl/sequencer.sv rtl/cds_counter.sv
 
-.PHONY: all logic synth test-logic test-gates test test-measure signoff clean
+.PHONY: all logic synth test-logic test-gates test test-measure test-model signoff clean
 
 all: logic synth test-logic
 
 # the project's own tests, then the whole sign-off
-test: logic synth layout test-measure signoff
+test: logic synth layout flow test-measure test-model signoff
 
 test-measure:
 	tclsh tests/cds_noise.test.tcl
 	tclsh tests/power.test.tcl
+	tclsh tests/flow_report.test.tcl
+
+# the model's INL fit and its parameter file
+test-model:
+	tclsh tests/model.test.tcl
 
 # every configuration. The drawn core and the crossings run beside the column, whose long decks set the
 # wall time and leave cores idle, and their reports follow the column's.
-signoff: logic synth layout
+signoff: logic synth layout flow
 	mkdir -p build
 	signoff run signoff/comparator_core.toml -j 2 > build/comparator_core.log 2>&1 & core=$$!; \
 	signoff run signoff/crossings.toml -j 2 > build/crossings.log 2>&1 & crossings=$$!; \
@@ -37,19 +42,19 @@ build/logic/column_logic.vvp: rtl/column_logic.sv $(LOGIC_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -s column_logic -o $@ $^
 
-# self-checking bench
+# self-checking bench around the column model, on the parameter sets in tests/cases/model
 test-logic: build/logic/sequencer_tb.vvp
-	vvp -n $<
+	vvp -n $< +parameters=tests/cases/model/typical.txt +cases=tests/cases/model
 
-build/logic/sequencer_tb.vvp: tests/logic/sequencer_tb.sv $(LOGIC_SOURCES)
+build/logic/sequencer_tb.vvp: tests/logic/sequencer_tb.sv model/column_model.sv $(LOGIC_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -s sequencer_tb -o $@ $^
 
 # same bench on the gate netlist, zero delay
 test-gates: build/logic/sequencer_gates_tb.vvp
-	vvp -n $<
+	vvp -n $< +parameters=tests/cases/model/typical.txt +cases=tests/cases/model
 
-build/logic/sequencer_gates_tb.vvp: tests/logic/sequencer_tb.sv build/synth/sequencer.v
+build/logic/sequencer_gates_tb.vvp: tests/logic/sequencer_tb.sv model/column_model.sv build/synth/sequencer.v
 	mkdir -p $(@D)
 	iverilog -g2012 -gno-specify -s sequencer_tb -o $@ $^ \
 	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
@@ -65,7 +70,18 @@ build/synth/sequencer.sp build/synth/cds_counter.sp: build/synth/%.sp: build/syn
 	$(PYTHON) synth/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $* $@
 
 clean:
-	rm -rf build/logic build/synth
+	rm -rf build/logic build/synth build/flow
+
+# the sequencer through the kit's stock OpenROAD flow, its slack at each corner and its power
+FLOW_SOURCES := flow/sequencer.tcl flow/config.mk flow/sequencer.sdc flow/post_cts.tcl flow/tracks.tcl \
+  flow/fastroute.tcl flow/activity_tb.sv flow/corner.tcl $(LOGIC_SOURCES)
+
+.PHONY: flow
+
+flow: build/flow/sta/power.rpt
+
+build/flow/sta/power.rpt: $(FLOW_SOURCES)
+	tclsh flow/sequencer.tcl
 
 # comparator core layout, and its picture for the documents
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -109,3 +125,16 @@ convergence: logic synth layout
 
 ripple-zero: logic synth layout
 	signoff sim signoff/column.toml psrr --at ripple_mv=0 -j 4 --out build/ripple_zero
+
+# the trim search on transistors at typical beside the column model's searched code, recorded outside CI
+.PHONY: full-search
+
+full-search: logic synth layout
+	mkdir -p build/full_search
+	signoff sim signoff/column.toml model --corner typ --out build/full_search/model > build/full_search/model.log 2>&1 & model=$$!; \
+	signoff sim signoff/column.toml full_search --corner typ --out build/full_search/search; status=$$?; \
+	wait $$model || status=1; \
+	cat build/full_search/model.log; \
+	test $$status = 0 && tclsh runs/full_search.tcl --log build/full_search/search/spec/full_search/typ/run.log \
+	  --model build/full_search/model/spec/model/typ/command.log \
+	  --command "make full-search" --record runs/full_search_typ.txt

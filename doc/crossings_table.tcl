@@ -247,6 +247,14 @@ proc write_page {table config values_path output} {
                 lappend cells "no value"
             }
         }
+        # A model row is judged on the model, whose parameters come from the block runs on the
+        # netlists that signoff names, so the column says which it is.
+        set about [expr {[dict exists $row about] ? [dict get $row about] : ""}]
+        if {[llength $netlists] && [string match "*on the model*" $about]} {
+            set netlists [list "model, from [join $netlists {, }] block runs"]
+        } elseif {[llength $netlists] && [string match "model *less the transistors*" $about]} {
+            set netlists [list "model against [join $netlists {, }]"]
+        }
         lappend cells [expr {[llength $netlists] ? [join $netlists {, }] : "none"}]
         append page [table_row $cells]
     }
