@@ -283,7 +283,7 @@ The release of RST_N starts a six-trial binary search of the ramp trim, MSB firs
 
 A first trip earlier than the eighth clock means that the ramp started at or above CAL_LO, and no first trip within 56 clocks means that the comparator or the ramp does not work. Either case sets CAL_FAIL and ends the search at once. The ramp starts 7 to 9 mV below CAL_LO, so at the slowest slope that a search meets (about 212 uV per clock) the first trip comes about 50 clocks after the ramp's start, comparator lag and synchroniser included.
 
-A search that ends at trim code 0 or 63 also sets CAL_FAIL. Its last trial pointed beyond that end of the trim, so the slope that the trim can reach is still too high at code 0 or too low at code 63. A search in which no trial saw its second trip keeps every bit and ends at code 63, so it fails in the same way. After a failed search CAL_DONE is set, TRIM holds the code that the search ended on, and reads run at that code. The system should then load a stored code with TRIM_WR or repeat the search. The trim spans 0.68 to 1.31 of the code-32 slope at every corner, and a straight line between the ramp bench's slopes at codes 0 and 63, each against the target, puts the searched code near 32, 43, 22 and 43 at typical, slow, fast and slow_cold (trim_cover_low and trim_cover_high in the characteristics, schematic). A working column therefore keeps about 20 codes of reach at either end, and no corner raises CAL_FAIL.
+A search that ends at trim code 0 or 63 also sets CAL_FAIL. Its last trial pointed beyond that end of the trim, so the slope that the trim can reach is still too high at code 0 or too low at code 63. A search in which no trial saw its second trip keeps every bit and ends at code 63, so it fails in the same way. After a failed search CAL_DONE is set, TRIM holds the code that the search ended on, and reads run at that code. The system should then load a stored code with TRIM_WR or repeat the search. The trim spans 0.68 to 1.31 of the code-32 slope at every corner, and the column model's search ends at codes 32, 44, 23 and 44 at typical, slow, fast and slow_cold (Column model). A working column therefore keeps about 20 codes of reach at either end, and no corner raises CAL_FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,232 @@ A search that ends at trim code 0 or 63 also sets CAL_FAIL. Its last trial point
      - 1
      - code of the failed trial
 
-The longest search takes 3 + 30 + 6 x (8 + 56 + 128) + 4 = 1189 clocks, with every first trip at the 56th clock and every high phase running to count 128. It ends at code 63 and fails. A search that does not fail must clear at least one bit, and a trial that clears its bit ends at least two clocks earlier, so the longest search that does not fail takes 1187 clocks. In the sequencer's Icarus bench these two searches end 11.887 and 11.867 us after the release of RST_N, within the 12 us of the specification. Searches with a modelled comparator at untrimmed slopes of 0.85 to 1.15 of the target, with the ramp starting 6 to 9 mV below CAL_LO, end 9.96 to 11.10 us after the release and find the expected trim code. At slopes of 0.75 and 0.5 the search ends at code 63 after 10.52 and 11.32 us, and at 2.0 at code 0 after 7.10 us, each with CAL_FAIL. These figures come from the RTL in Icarus. The same bench passes on the synthesised gate netlist in zero-delay simulation.
+The longest search takes 3 + 30 + 6 x (8 + 56 + 128) + 4 = 1189 clocks, with every first trip at the 56th clock and every high phase running to count 128. It ends at code 63 and fails. A search that does not fail must clear at least one bit, and a trial that clears its bit ends at least two clocks earlier, so the longest search that does not fail takes 1187 clocks. In the sequencer's Icarus bench, which runs the sequencer inside the column model on parameter sets of its own (tests/cases/model), these two searches end 11.887 and 11.867 us after the release of RST_N, within the 12 us of the specification. The table gives the bench's other searches. Each expected code comes from the bench's own account of the model's equations, and each CODE of a read is checked against the trips that the model's comparator made. The same bench passes on the synthesised gate netlist in zero-delay simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter set
+     - Code-32 slope (mV/us)
+     - TRIM
+     - CAL_FAIL
+     - End after the release (us)
+   * - typical
+     - 26.00
+     - 29
+     - 0
+     - 10.887
+   * - fastest slope that the trim still reaches
+     - 36.50
+     - 1
+     - 0
+     - 9.848
+   * - just beyond it
+     - 36.83
+     - 0
+     - 1
+     - 9.768
+   * - slowest slope that the trim still reaches
+     - 19.40
+     - 62
+     - 0
+     - 11.027
+   * - just beyond it
+     - 19.22
+     - 63
+     - 1
+     - 11.088
+   * - the four ends above with the slowest comparator (tau 71.4 ns, delay 51 ns)
+     - 19.22 to 36.83
+     - 1, 0, 62, 63
+     - 0, 1, 0, 1
+     - 10.178 to 11.477
+   * - a ramp that never trips, one that trips at once, one that starts 31.2 mV low
+     - 
+     - 32
+     - 1
+     - 0.507 to 1.008
+
+The slowest comparator of the bench is the slowest with which the sequencer still works at the slow end of the trim's reach, and it is slower than the comparator core's 50 ns row allows. The searches on the transistors are described under Column model.
+
+Column model
+------------
+
+The column model (model/column_model.sv) is a real-number SystemVerilog model of the column. It instantiates the sequencer of rtl/ unchanged and replaces the analog blocks by the equations below, which it steps every nanosecond. Its parameters come from a file that the model bench writes from block runs at the same corner, so the model of a corner describes the transistors of that corner.
+
+- Photodiode. The well collects the photocurrent, and a rise of TX empties it.
+- Pixel. A rise of TX in a pixel read moves COL from its reset level by T(N), the pixel's transfer curve at N electrons, taken straight between its points. T(0) is the dark shift of a transfer. A rise of RST returns COL to its reset level.
+- Comparator input. The input is COL's shift with SEL_COL, the calibration step V_step with SEL_HI and zero with SEL_LO. AZ stores the input, and the comparator sees the input less the stored level.
+- Ramp. From the release of RAMP_RST the ramp at code c is r(t) = r32(0) + (s_c / s_32) (1 + k_V (VDDA / V_corner - 1)) (r32(t) - r32(0)), where r32 is the code-32 ramp from its release against the auto-zero level, s_c the slope at code c, and k_V the slope's relative change over a relative change of VDDA. In reset the ramp sits at the auto-zero level, or at r32(0) with RAMP_START.
+- Preamp. Its output y follows x = r(t) - (V_in - V_stored) - n through a single pole of time constant tau, and is held at zero while AZ is high.
+- Comparator output. COMP_LV is y > 0, delayed by t_d in whole nanoseconds. tau and t_d together make the comparator's lag behind a ramp.
+- Noise. n is drawn once a conversion from a seeded normal distribution of standard deviation sigma_CDS / sqrt(2), so that the difference of a read's two conversions carries sigma_CDS, the CDS-weighted analog noise of the noise deck referred to COL. The model's figures are taken with the noise off, because the transistor runs they are compared with are noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run
+   * - slope_mv_per_us_0 to _63
+     - ramp slope at each trim code, between counts 24 and 56 of a ramp released after 8 clocks of reset
+     - model/ramp.sp, ramp and bias loaded by the comparator core in hold
+   * - ramp_mv_0 to _760, ramp_sample_ns
+     - the code-32 ramp from 1 ns before its release and then every clock, against the auto-zero level
+     - model/ramp.sp
+   * - supply_v, slope_per_supply
+     - the corner's VDDA and k_V, from the code-63 slope at VDDA and at 1.03 VDDA
+     - model/ramp.sp
+   * - transfer_e_k, transfer_mv_k
+     - COL's shift at 0, 100, 200, 400 and 700 e-, from the reset trip to 0.35 us into the signal conversion
+     - model/pixel.sp, pixel and column load with the comparator core, the row drivers and TX's rail and driver, each read after its own shutter at the sequencer's times
+   * - step_mv
+     - the calibration step that reaches the comparator, from the time between the two trips of a trial
+     - model/comparator.sp, comparator core, gain stage, level shifter and the counter's input cell, on a 25 mV/us bench ramp
+   * - tau_ns, delay_ns
+     - the preamp's time constant, and the rest of the chain's lag behind the bench ramp
+     - model/comparator.sp
+   * - noise_uv, noise_seed
+     - sigma_CDS at COL, and the seed of the draws
+     - benches/noise.sp with the CDS weighting of measure/cds_noise.tcl at T_cds = 4.86 us
+
+The model bench (model/model_bench.tcl, bench ``model``) runs the four block decks side by side through the corner's header and netlist, writes the parameter file in its run folder, and runs the model in Icarus (model/model_run.sv). The model first runs the six-trial search from the release of RST_N. It then reads the step at the searched code, reads 200 e- after a shutter, and sweeps a signal of 0 to 128 mV on COL above a dark level of 128 counts in 1025 pixel reads through the sequencer. The INL is the largest distance of a code's transition from the straight line through the first and last transitions, in LSB of that line (model/inl.tcl). The bench then runs one whole-column deck at the searched code, with TRIM_WR holding that code at the release of RST_N, one shutter, a step read and a read of 200 e-, and prints the rows below. Nothing is shared with the other benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Source
+   * - model.cal_counts
+     - calibration
+     - CDS code of the whole column's step read at the searched code, transistors (the unquantized count is printed beside it as cal_counts_unquantized)
+   * - model.untrimmed_error_pct
+     - untrimmed_error
+     - step_mv over the code-32 slope of the ramp deck, in counts, against 128, transistor block runs
+   * - model.inl_lsb
+     - inl
+     - the model's sweep, its worst transition in magnitude (inl_signed_lsb keeps the sign)
+   * - model.code_error_lsb
+     - agreement
+     - the model's code of 200 e- less the whole column's, both at the searched code
+
+The table gives the model's search and its parameters at the four corners from ``signoff sim signoff/column.toml model`` at each corner, schematic with the extracted comparator core. The rows themselves are in the characteristics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typ
+     - slow
+     - fast
+     - slow_cold
+   * - searched trim code
+     - 32
+     - 44
+     - 23
+     - 44
+   * - search's end after the release of RST_N (us)
+     - 10.738
+     - 10.898
+     - 11.307
+     - 10.807
+   * - step read at that code, model (counts)
+     - 128
+     - 127
+     - 127
+     - 127
+   * - step read at that code, transistors, unquantized (counts)
+     - 127.99
+     - 127.35
+     - 127.23
+     - 127.14
+   * - code of 200 e-, model
+     - 140
+     - 129
+     - 147
+     - 149
+   * - code of 200 e-, transistors
+     - 139
+     - 129
+     - 144
+     - 148
+   * - dark code, model
+     - -1
+     - 0
+     - -1
+     - -4
+   * - signed INL (LSB)
+     - 0.463
+     - 0.313
+     - -0.428
+     - -0.421
+   * - code-32 slope (mV/us)
+     - 25.07
+     - 22.49
+     - 27.68
+     - 22.52
+   * - k_V
+     - 0.95
+     - 1.01
+     - 1.01
+     - 1.30
+   * - step_mv
+     - 31.97
+     - 31.97
+     - 31.97
+     - 31.96
+   * - tau (ns)
+     - 28.2
+     - 33.8
+     - 21.8
+     - 41.4
+   * - t_d (ns)
+     - 87.5
+     - 109.4
+     - 73.2
+     - 103.4
+   * - transfer gain at 200 e- (uV/e-)
+     - 175.4
+     - 163.0
+     - 185.2
+     - 187.9
+   * - sigma_CDS at COL (uV)
+     - 365
+     - 386
+     - 352
+     - 340
+
+The full search on transistors is too long for CI and is recorded in runs/full_search_typ.txt by ``make full-search``, which runs benches/full_search.sp at typical beside the model bench (schematic with the extracted comparator core). The whole column's own search ends at trim code 31 after 11.294 us, one code below the model's 32, and its step read at code 31 gives 130 counts, inside the calibration row's 125.44 to 130.56. In that run the first trial's step at code 32 took 126.5 clocks between the two rises of COMP_LV, while the model bench's step read at code 32 took 127.99 counts on the same transistors. A trial switches the comparator's input from CAL_LO to CAL_HI while the ramp runs, and a step read converts the two levels on two ramps. The model gives both the same step, so its trials at code 32 keep their bit where the transistors' clear it. The cause of the 1.5-count difference on the transistors was not found. The model's comparator run shows no dependence of the step on the moment of the switch (design notes, Model's comparator run switched the step before the first trip).
+
+Sequencer implementation
+------------------------
+
+The sequencer with its counter goes through the kit's stock OpenROAD flow (flow/config.mk, driven by flow/sequencer.tcl through ``make flow``) on sg13g2_stdcell. The flow synthesises rtl/ with the slang front end, places the block in a die of 160 by 160 um with a core of 120 by 120 um, builds the clock tree, routes it and fills the rows with fill cells. The constraints (flow/sequencer.sdc) give CLK a period of 10 ns with a derate of 0.95 early and 1.05 late. READ, STEP, SHUTTER, TRIM_WR, TRIM_IN and the outputs have 3 ns outside the block. COMP_LV, RST_N and DIV_RST_N are asynchronous and each meets a synchroniser, so they have a maximum delay of 5 ns and no hold check. The flow repairs setup and hold at its slow and fast corners, and stops before its own LVS, which fails as installed.
+
+After the route, flow/corner.tcl loads the routed block with one Liberty at a time and times it with the flow's extraction and the derate. The flow bench (flow/report.tcl) reads these reports and the detailed router's log. The table gives the figures of ``make flow``, which are also the flow rows of the characteristics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - cells, without fill
+     - 552, of which 67 flip-flops, 4 clock gates and 26 clock-tree cells
+   * - cell area
+     - 8002 um2, 57 % of the core
+   * - detailed-route violations
+     - 0
+   * - setup and hold slack at slow_1p08V_125C
+     - 3.190 ns and 0.177 ns
+   * - setup and hold slack at fast_1p32V_m40C
+     - 4.840 ns and 0.075 ns
+   * - power at typical, OpenROAD, routed
+     - 288.8 uW
+   * - power of the sequencer and counter at typical, transistor level
+     - 126.6 uW (power row)
+
+The flow's power comes from OpenROAD's report at typical on the routed block, with the switching activity of every pin from a gate-level run of flow/activity_tb.sv over one row of 1770 clocks (a shutter, 26 idle clocks and a read). The power row takes the sequencer's and the counter's energy per clock from their gate netlists at transistor level, without the clock tree and the wiring. The report counts the clock pin's unconditional energy on top of its state's, which about doubled the sequencer's energy in an earlier comparison (design notes, Liberty power report doubled the sequencer's energy), so the two figures are not expected to agree. The flow's extraction is used at every corner, not the extremes of the wiring's resistance and capacitance.
 
 Comparator core layout
 ----------------------

@@ -264,3 +264,19 @@ Symmetric core shows the schematic's own offset
 -----------------------------------------------
 
 With the mirrored tracks the comparator bench's residual offset over its 8 mismatch samples at typical went from -5.19 to -0.84 counts to -6.85 to -0.71 counts. Over 32 samples (``signoff sim`` of the comparator bench with ``--samples 32``, extracted core) the earlier layout gave a mean of -2.34 counts with a standard deviation of 1.54, and the mirrored layout -3.03 counts with 1.86. The 2 fF input wires of the gain stage alone left the earlier layout's 8 samples unchanged, and the smaller output capacitors alone left the schematic's 8 samples unchanged within 0.01 counts. The shift of the mean is the schematic's own offset, which the earlier layout's unequal coupling of AZ into the two gates happened to cancel. The two extracted netlists also list the core's devices in another order, so a sample of one need not draw the same values for each device as the same sample of the other. The worst sample stays 1.15 counts inside the comparator_offset row.
+
+Model's comparator run switched the step before the first trip
+--------------------------------------------------------------
+
+The model bench's comparator deck first switched the comparator from CAL_LO to CAL_HI 100 ns after the bench ramp crossed the stored level. The chain answers about 116 ns after that crossing at typical, so COMP_LV rose only once, on CAL_HI, and the deck measured no step. The switch now comes 300 ns after the crossing. The same deck with the switch 25 ns after COMP_LV rises, as the sequencer makes it, gave the same time between the two trips to within 0.01 ns, so the step does not depend on when the input switches.
+
+Model's reads were taken during the end of a read
+-------------------------------------------------
+
+The model's run bench requested each read as soon as CODE_VALID rose. The sequencer then still runs the 20 clocks of the read's end phase and takes READ only when idle, so the request was dropped and the bench printed the previous read's code again (a dark read of 141 counts after a read of 200 e-). The bench now waits for the end phase after each read and stops with an error when a read or shutter request is not taken within two clocks.
+
+Model's transfer curve came from reads without a shutter
+--------------------------------------------------------
+
+The model bench's pixel deck first read its packets in reads that followed one another, with no shutter between them. At fast it gave 37.04 mV for 200 e-, while the whole column moved COL by 36.26 mV for the same packet in the read after its shutter (the model bench's whole-column deck with COL saved, run by hand at fast). The model's code of 200 e- was then 147 against the transistors' 144, at the edge of the agreement row's 3 LSB. In an array every read follows its own row's shutter, so each read of the pixel deck now follows a shutter with the sequencer's times. The same deck then gives 36.29 mV at fast.
+

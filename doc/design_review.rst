@@ -21,12 +21,12 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - No sequence converted the reference step, so the calibration row could not be measured.
      - serious
      - STEP makes a read convert CAL_LO and then CAL_HI. TRIM_WR held at the release of RST_N loads TRIM_IN and skips the search.
-     - The sequencer's self-checking bench checks the step read and the skipped search. The model command that prints the step counts is not written yet.
+     - The sequencer's self-checking bench checks the step read and the skipped search. The model bench converts the step on the whole column at the searched code at every corner (calibration row), and prints the unquantized count beside it.
    * - R3
      - The 512-count signal window could not hold 128 mV above the pedestal and a dark offset.
      - serious
      - A longer signal window (704 counts after C2).
-     - The sequencer bench checks the window. The model's INL sweep is not written yet.
+     - The sequencer bench checks the window. The model bench sweeps 128 mV through the sequencer above a dark level of 128 counts at every corner (inl row).
    * - R4
      - The first crossing fell inside the comparator's start-up lag, and the ramp bench loaded the ramp with the wrong capacitance.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
      - The 576-count signal window clipped the 128 mV range with the allowed dark offset.
      - serious
      - The signal window is 704 counts.
-     - The sequencer bench checks the window. The INL sweep through the sequencer with a dark offset of 128 counts needs the model, which is not written yet.
+     - The sequencer bench checks the window. The model bench's INL sweep runs through the sequencer with a dark offset of 128 counts at every corner, and its highest code stays inside the 704-count window (inl row).
    * - D1
      - A whole-column read cost about 10 CPU minutes, most of its time points set by the four breakpoints of every period of the 100 MHz pulse clock, so CI needed about 100 minutes on a 2-core machine.
      - serious

@@ -1,0 +1,114 @@
+import argparse
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+# the model bench reads one packet of this many electrons on transistors
+TRANSISTOR_ELECTRONS = 200
+
+CORNER_STYLES = {
+    "slow": {"color": "C1", "marker": "s"},
+    "fast": {"color": "C2", "marker": "^"},
+    "slow_cold": {"color": "C3", "marker": "v", "linestyle": "--"},
+}
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise PlotError(f"{path} is not text")
+
+
+def read_figure(path, name):
+    values = []
+    for number, line in enumerate(read_lines(path), 1):
+        match = re.match(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$", line)
+        if not match:
+            continue
+        try:
+            values.append(float(match.group(1)))
+        except ValueError:
+            raise PlotError(f"{path}:{number}: '{match.group(1)}' is not a number")
+    if not values:
+        raise PlotError(f"{path}: no figure {name}")
+    if any(value != values[0] for value in values):
+        raise PlotError(f"{path}: {name} is printed with different values")
+    return values[0]
+
+
+def transfer_points(path):
+    points = []
+    for number, line in enumerate(read_lines(path), 1):
+        if not line.startswith("transfer_point"):
+            continue
+        match = re.match(r"^transfer_point\s+(-?\d+)\s+(-?\d+)\s*$", line)
+        if not match:
+            raise PlotError(f"{path}:{number}: expected 'transfer_point ELECTRONS CODE'")
+        points.append((int(match.group(1)), int(match.group(2))))
+    if len(points) < 2:
+        raise PlotError(f"{path}: fewer than two transfer points")
+    electrons = [point[0] for point in points]
+    if electrons != sorted(set(electrons)):
+        raise PlotError(f"{path}: the transfer points' electrons must rise")
+    return points
+
+
+def main():
+    parser = argparse.ArgumentParser(description="CDS code against electrons, model and transistors")
+    parser.add_argument("--model", required=True, help="model_run.log of the model bench at typical")
+    parser.add_argument("--command", required=True, help="command.log of the same run")
+    parser.add_argument("--corner", nargs=2, action="append", default=[], metavar=("NAME", "MODEL_LOG"),
+                        help="model_run.log of another corner, drawn lighter")
+    parser.add_argument("--output", required=True, help="PNG to write")
+    arguments = parser.parse_args()
+
+    typical = transfer_points(arguments.model)
+    transistor = read_figure(arguments.command, "transistor_signal_code")
+    if transistor != round(transistor):
+        raise PlotError(f"{arguments.command}: transistor_signal_code {transistor} is not a whole code")
+    corners = [(name, transfer_points(path)) for name, path in arguments.corner]
+
+    # the two logs must come from one run of the model bench
+    if read_figure(arguments.command, "model_signal_code") != read_figure(arguments.model, "signal_code"):
+        raise PlotError(f"{arguments.command} and {arguments.model} give different model signal codes")
+
+    plt.rcParams.update({"font.size": 9})
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.plot(*zip(*typical), color="C0", linewidth=1.5, marker="o", markersize=4, zorder=3,
+              label="model, typ")
+    for index, (name, points) in enumerate(corners):
+        style = CORNER_STYLES.get(name, {"color": f"C{index + 4}", "marker": "o"})
+        axes.plot(*zip(*points), alpha=0.5, linewidth=1.0, markersize=3, zorder=2, label=f"model, {name}",
+                  **style)
+    axes.plot([TRANSISTOR_ELECTRONS], [transistor], linestyle="none", color="black", marker="D", markersize=7,
+              markerfacecolor="none", markeredgewidth=1.5, zorder=4, label="transistors, typ")
+
+    axes.set_xlabel("electrons in the packet (e-)")
+    axes.set_ylabel("CDS code (counts)")
+    axes.grid(True, color="0.85", linewidth=0.6)
+    axes.legend(loc="upper left", frameon=False)
+    figure.tight_layout()
+    figure.savefig(arguments.output, metadata={"Software": None})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except PlotError as error:
+        print(f"transfer.py: {error}", file=sys.stderr)
+        sys.exit(1)
+    except OSError as error:
+        print(f"transfer.py: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
+        sys.exit(1)

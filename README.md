@@ -1,6 +1,6 @@
 # daylight-column
 
-daylight-column is one readout column of a low-light scientific CMOS image sensor on IHP SG13G2. An amplifying 4T pixel drives a column line with an rhigh load. A single-slope converter with an auto-zeroed comparator and an up/down counter subtracts the reset conversion from the signal conversion (digital CDS). A switched-capacitor referenced ramp with a 6-bit current trim is calibrated against a 32 mV reference step at start-up. The analog blocks are hand-written SPICE subcircuits on the kit's 3.3 V sg13_hv devices, rhigh, rppd and cap_cmim. The sequencer is synthesisable SystemVerilog on sg13g2_stdcell at 1.2 V.
+daylight-column is one readout column of a low-light scientific CMOS image sensor on IHP SG13G2. An amplifying 4T pixel drives a column line with an rhigh load. A single-slope converter with an auto-zeroed comparator and an up/down counter subtracts the reset conversion from the signal conversion (digital CDS). A switched-capacitor referenced ramp with a 6-bit current trim is calibrated against a 32 mV reference step at start-up. The analog blocks are hand-written SPICE subcircuits on the kit's 3.3 V sg13_hv devices, rhigh, rppd and cap_cmim. The sequencer is synthesisable SystemVerilog on sg13g2_stdcell at 1.2 V, and it goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model of the column runs the same sequencer and takes its parameters from block runs at each corner.
 
 ```
           VDDA                                      VDDA
@@ -48,14 +48,23 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | comparator_offset (own row) | -8 to 8 counts over 8 mismatch samples | -6.85 to -0.71 counts over 8 samples | comparator |
 | reset_trip (own row) | at least 32 counts over 8 mismatch samples | 35.5 counts (worst of 8 samples) | reset_trip |
 | dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.379 to -0.295 mV over 8 samples | cg |
+| calibration | 125.44 to 130.56 counts | 128 counts at the searched code 32 | model (whole-column step read) |
+| untrimmed_error (stretch) | -30 to 30 % | -0.383 % | model (ramp and comparator block runs) |
+| inl | at most 2 LSB | 0.463 LSB | model (on the model) |
+| agreement | -3 to 3 LSB | 1 LSB (model 140, transistors 139) | model (model against whole column) |
+| route_violations | 0 | 0 | flow (OpenROAD) |
+| setup_slow | at least 0 ns | 3.190 ns | flow (OpenSTA, slow_1p08V_125C, 5 % derate) |
+| hold_slow | at least 0 ns | 0.177 ns | flow (OpenSTA, slow_1p08V_125C, 5 % derate) |
+| setup_fast | at least 0 ns | 4.840 ns | flow (OpenSTA, fast_1p32V_m40C, 5 % derate) |
+| hold_fast | at least 0 ns | 0.075 ns | flow (OpenSTA, fast_1p32V_m40C, 5 % derate) |
 
-In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 41.9 ns at every corner on its extracted layout with the gain stage's input wires as its load (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met. That configuration holds only the rows that failed at a crossing of the specification's ranges and were mended, at those crossings. The full sweep is in doc/crossings.rst. Every transistor row of the specification is met at the four corners, supply_ripple included. The rows that are not met yet are those of the column model and of the sequencer's flow. They and the parts of the specification that are not built yet are listed with their reasons in `signoff/pending`, which the sign-off run prints.
+In the same run the comparator core passed DRC and LVS with a preamp time constant of at most 41.9 ns at every corner on its extracted layout with the gain stage's input wires as its load (signoff/comparator_core.toml, 2370.7 um2), and every row of the crossings configuration was met. That configuration holds only the rows that failed at a crossing of the specification's ranges and were mended, at those crossings. The full sweep is in doc/crossings.rst. Every row of the specification is met at the four corners, supply_ripple, the model's rows and the flow's rows included. What remains open is listed with its reason in `signoff/pending`, which the sign-off run prints.
 
 The whole-column codes are converged to within one count. The column deck at its own tolerance (reltol 2e-3 with chgtol 1e-18) and at reltol 1e-4 with chgtol 1e-18 gave codes within one count of each other at the four corners (doc/convergence.rst, `make convergence` on the design of the clean-clone run, with the stock ngspice). The supply-ripple deck with no ripple gives 3.2, 1.4, 2.1 and 2.7 e- at typical, slow, fast and slow_cold (`make ripple-zero` on the commit of the clean-clone run), against 6.4, 11.0, 6.4 and 4.9 e- with the ripple.
 
 ## Tools
 
-The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's magicrc, Tcl 8.6, Python 3 with the klayout module (`$PYTHON_EXE`), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which is installed on that machine. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's magicrc, Tcl 8.6, Python 3 with the klayout module (`$PYTHON_EXE`), GNU make, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, OpenROAD and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`. The plot scripts of doc/plots need Python 3 with matplotlib, which `make plots` alone uses. It also needs `signoff`, the project's sign-off command, which is installed on that machine. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
@@ -70,8 +79,11 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 | `make crossings` | `signoff run crossings/sweep.toml`, every short bench at the four crossings, then doc/crossings.rst from its values |
 | `make test-logic` | the sequencer's self-checking Icarus bench |
 | `make test-gates` | the same bench on the gate netlist, zero delay |
-| `make test-measure` | the tests of the CDS noise measurement and of the power command |
+| `make flow` | build/flow/, the sequencer through the kit's stock OpenROAD flow, with its slack at each corner and its power |
+| `make test-measure` | the tests of the CDS noise measurement, of the power command and of the flow's report reader |
+| `make test-model` | the tests of the model's INL fit and of its parameter file reader |
 | `make test` | all of the above but the picture and the gate bench, then the sign-off runs |
+| `make full-search` | the six-trial search on transistors at typical beside the model bench, recorded in runs/full_search_typ.txt (not in CI) |
 | `make convergence` | the column deck at the four corners at its own tolerance and at reltol 1e-4 with chgtol 1e-18, then doc/convergence.rst from their logs |
 | `make ripple-zero` | the supply-ripple deck at the four corners with no ripple |
 
@@ -92,7 +104,9 @@ The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minute
 - The startup row runs the whole column with its sequencer from the rise of VDDA, so PH1 and PH2 reach the ramp through their level shifters, and reads the slope of the search's first trial. The full crossings sweep runs a ramp-only startup deck with bench clocks.
 - The bench photodiode is a pinned well of 2 fF that is empty at 0.4 V and holds about 4700 e- at 0 V (`benches/photodiode.inc`). A photocurrent puts a packet into the well during the exposure, and TX empties it into the sense node. The full-well deck shows a full well emptied within the transfer phase at every corner.
 - Every deck that contains comparator_core simulates the extraction of its drawn layout (C only). The other blocks are schematics with estimated wire loads.
-- The logic bench drives the sequencer with a behavioural comparator. The column's real-number model is not written yet.
+- The logic bench runs the sequencer inside the column model (model/column_model.sv) on parameter sets that tests/cases/model/make_cases.tcl writes, and checks every CODE against the trips of the model's comparator.
+- The model bench (model/model_bench.tcl) makes its own block runs, writes the model's parameter file, runs the model's search, its INL sweep and its reads in Icarus, and then runs one whole-column deck at the searched code (datasheet, Column model).
+- The flow bench reads the reports of `make flow`, which takes the sequencer with its counter through the kit's stock OpenROAD flow and times the routed block with OpenSTA at slow_1p08V_125C and fast_1p32V_m40C, one Liberty at a time, with a 5 % derate. The flow stops before its own LVS, which fails as installed.
 
 ## Documents
 
