@@ -138,3 +138,29 @@ full-search: logic synth layout
 	test $$status = 0 && tclsh runs/full_search.tcl --log build/full_search/search/spec/full_search/typ/run.log \
 	  --model build/full_search/model/spec/model/typ/command.log \
 	  --command "make full-search" --record runs/full_search_typ.txt
+
+# the runs behind the datasheet's plots, outside CI, and the plots drawn from them
+PLOT_PYTHON ?= python3
+PLOT_RUNS   := build/plots
+
+.PHONY: plot-runs plots
+
+plot-runs: logic synth layout
+	mkdir -p $(PLOT_RUNS)
+	signoff sim signoff/column.toml model -j 4 --out $(PLOT_RUNS)/model > $(PLOT_RUNS)/model.log 2>&1 & model=$$!; \
+	signoff sim signoff/column.toml psrr --corner typ --out $(PLOT_RUNS)/psrr > $(PLOT_RUNS)/psrr.log 2>&1; status=$$?; \
+	signoff sim signoff/column.toml noise --corner typ --out $(PLOT_RUNS)/noise > $(PLOT_RUNS)/noise.log 2>&1 || status=1; \
+	wait $$model || status=1; \
+	exit $$status
+
+plots:
+	$(PLOT_PYTHON) doc/plots/transfer.py --output doc/transfer_curve.png \
+	  $(foreach corner,typ slow fast slow_cold,--corner $(corner) $(PLOT_RUNS)/model/spec/model/$(corner)/model_run.log \
+	  $(PLOT_RUNS)/model/spec/model/$(corner)/command.log)
+	$(PLOT_PYTHON) doc/plots/noise_spectrum.py --spectrum $(PLOT_RUNS)/noise/spec/noise/typ/noise_total.txt \
+	  --log $(PLOT_RUNS)/noise/spec/noise/typ/run.log --tcds 4.86e-6 --output doc/noise_spectrum.png
+	$(PLOT_PYTHON) doc/plots/supply_ripple.py --log $(PLOT_RUNS)/psrr/spec/psrr/typ/run.log \
+	  --limits signoff/column.limits.toml --output doc/supply_ripple_phase.png
+	$(PLOT_PYTHON) doc/plots/calibration.py \
+	  $(foreach corner,typ slow fast slow_cold,--model $(corner) $(PLOT_RUNS)/model/spec/model/$(corner)/model_run.log) \
+	  --transistor runs/full_search_typ.txt --output doc/calibration_search.png

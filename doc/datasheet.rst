@@ -411,7 +411,7 @@ The model bench (model/model_bench.tcl, bench ``model``) runs the four block dec
      - agreement
      - the model's code of 200 e- less the whole column's, both at the searched code
 
-The table gives the model's search and its parameters at the four corners from ``signoff sim signoff/column.toml model`` at each corner, schematic with the extracted comparator core. The rows themselves are in the characteristics.
+The table gives the model's search and its parameters at the four corners from the model bench of ``make plot-runs`` (``signoff sim signoff/column.toml model`` at the four corners), schematic with the extracted comparator core. The rows themselves are in the characteristics, from the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +429,7 @@ The table gives the model's search and its parameters at the four corners from `
    * - search's end after the release of RST_N (us)
      - 10.738
      - 10.898
-     - 11.307
+     - 11.297
      - 10.807
    * - step read at that code, model (counts)
      - 128
@@ -442,25 +442,25 @@ The table gives the model's search and its parameters at the four corners from `
      - 127.23
      - 127.14
    * - code of 200 e-, model
-     - 140
-     - 129
+     - 138
+     - 128
+     - 144
      - 147
-     - 149
    * - code of 200 e-, transistors
      - 139
      - 129
      - 144
      - 148
    * - dark code, model
+     - 0
+     - 1
      - -1
      - 0
-     - -1
-     - -4
    * - signed INL (LSB)
-     - 0.463
-     - 0.313
-     - -0.428
-     - -0.421
+     - -0.523
+     - -0.359
+     - -0.435
+     - -0.587
    * - code-32 slope (mV/us)
      - 25.07
      - 22.49
@@ -487,17 +487,25 @@ The table gives the model's search and its parameters at the four corners from `
      - 73.2
      - 103.4
    * - transfer gain at 200 e- (uV/e-)
-     - 175.4
-     - 163.0
-     - 185.2
-     - 187.9
+     - 173.4
+     - 161.4
+     - 181.5
+     - 185.3
    * - sigma_CDS at COL (uV)
      - 365
      - 386
      - 352
      - 340
 
+.. figure:: transfer_curve.png
+
+   CDS code against electrons at the four corners, from the model bench of ``make plot-runs``. The lines are the model's reads at 0 to 700 e- and the diamonds the whole column's read of 200 e- on transistors at the same trim code, schematic with the extracted comparator core. Drawn by doc/plots/transfer.py.
+
 The full search on transistors is too long for CI and is recorded in runs/full_search_typ.txt by ``make full-search``, which runs benches/full_search.sp at typical beside the model bench (schematic with the extracted comparator core). The whole column's own search ends at trim code 31 after 11.294 us, one code below the model's 32, and its step read at code 31 gives 130 counts, inside the calibration row's 125.44 to 130.56. In that run the first trial's step at code 32 took 126.5 clocks between the two rises of COMP_LV, while the model bench's step read at code 32 took 127.99 counts on the same transistors. A trial switches the comparator's input from CAL_LO to CAL_HI while the ramp runs, and a step read converts the two levels on two ramps. The model gives both the same step, so its trials at code 32 keep their bit where the transistors' clear it. The cause of the 1.5-count difference on the transistors was not found. The model's comparator run shows no dependence of the step on the moment of the switch (design notes, Model's comparator run switched the step before the first trip).
+
+.. figure:: calibration_search.png
+
+   Trial codes and step counts of the six-trial search. The lines are the model's searches at the four corners from the model bench of ``make plot-runs``, and the diamonds the search on transistors at typical from runs/full_search_typ.txt (``make full-search``), schematic with the extracted comparator core. The model counts whole clocks, and the transistor record gives the time between the two rises of COMP_LV in clocks. Drawn by doc/plots/calibration.py.
 
 Sequencer implementation
 ------------------------
@@ -677,4 +685,12 @@ The decks also print figures that no row of the specification judges. The table 
 
 The supply-ripple deck reads its dark reference on a clean supply right after the shutter. The ripple then starts at a zero crossing and has run for 8.6 us when the first rippled conversion starts, and the two rippled reads start at 180 and 90 degrees of it. With no ripple the same deck gives the figures in the table, which are the numerical floor of the supply_ripple row. The pedestal and the kick together give 5.7 to 9.5 mV. A bright read leaves charge for the next read (design notes, Bright read leaves charge in the photodiode). That lag is not mended yet.
 
+.. figure:: supply_ripple_phase.png
+
+   Dark CDS code error against the phase of the supply ripple at typical, from the supply-ripple deck of ``make plot-runs`` (``signoff sim signoff/column.toml psrr --corner typ``), schematic with the extracted comparator core. The two rippled reads at 180 and 90 degrees give the error's quadrature pair, and the line is the sinusoid through them with amplitude 6.4 e-. Drawn by doc/plots/supply_ripple.py.
+
 The noise figures are CDS-weighted .noise estimates with the quantization of both conversions added, because ngspice has no periodic noise analysis. Power is stated at typical only. It combines the supply currents of one whole-column row, a shutter, a read and idle clocks, with the energies per clock of the sequencer and of the counter. The row's deck starts as the start-up rules ask. The supplies rise in 100 ns, DIV_RST_N is released at 0.2 us as in the whole-column decks, and RST_N at 10.3 us with TRIM_WR held at trim code 32, so that the row begins after the ramp's reference has settled. The sequencer's energy per clock is simulated from its gate netlist with the kit's cells at transistor level, over eight clocks idle and eight clocks of a read's reset phase, and each is weighted by the clocks of its phase in the row. The counter's energy per clock is simulated the same way over eight clocks of counting and is added for every clock of both conversion windows. The rows that are not met, and those not measured yet, are listed in signoff/pending with their reasons.
+
+.. figure:: noise_spectrum.png
+
+   Input-referred noise density at the sense node at typical, plain and weighted by the CDS transfer |2 sin(pi f T_cds)| with T_cds = 4.86 us, from the noise deck of ``make plot-runs`` (``signoff sim signoff/column.toml noise --corner typ``), schematic. That run gives 2.11 e- rms of analog noise and 2.19 e- rms with quantization. Drawn by doc/plots/noise_spectrum.py.

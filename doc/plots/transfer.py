@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt
 TRANSISTOR_ELECTRONS = 200
 
 CORNER_STYLES = {
+    "typ": {"color": "C0", "marker": "o"},
     "slow": {"color": "C1", "marker": "s"},
     "fast": {"color": "C2", "marker": "^"},
     "slow_cold": {"color": "C3", "marker": "v", "linestyle": "--"},
@@ -65,40 +66,40 @@ def transfer_points(path):
     return points
 
 
-def main():
-    parser = argparse.ArgumentParser(description="CDS code against electrons, model and transistors")
-    parser.add_argument("--model", required=True, help="model_run.log of the model bench at typical")
-    parser.add_argument("--command", required=True, help="command.log of the same run")
-    parser.add_argument("--corner", nargs=2, action="append", default=[], metavar=("NAME", "MODEL_LOG"),
-                        help="model_run.log of another corner, drawn lighter")
-    parser.add_argument("--output", required=True, help="PNG to write")
-    arguments = parser.parse_args()
-
-    typical = transfer_points(arguments.model)
-    transistor = read_figure(arguments.command, "transistor_signal_code")
+def corner_run(name, model_log, command_log):
+    points = transfer_points(model_log)
+    transistor = read_figure(command_log, "transistor_signal_code")
     if transistor != round(transistor):
-        raise PlotError(f"{arguments.command}: transistor_signal_code {transistor} is not a whole code")
-    corners = [(name, transfer_points(path)) for name, path in arguments.corner]
+        raise PlotError(f"{command_log}: transistor_signal_code {transistor} is not a whole code")
 
     # the two logs must come from one run of the model bench
-    if read_figure(arguments.command, "model_signal_code") != read_figure(arguments.model, "signal_code"):
-        raise PlotError(f"{arguments.command} and {arguments.model} give different model signal codes")
+    if read_figure(command_log, "model_signal_code") != read_figure(model_log, "signal_code"):
+        raise PlotError(f"{command_log} and {model_log} give different model signal codes")
+    return name, points, transistor
+
+
+def main():
+    parser = argparse.ArgumentParser(description="CDS code against electrons, model and transistors")
+    parser.add_argument("--corner", nargs=3, action="append", required=True,
+                        metavar=("NAME", "MODEL_LOG", "COMMAND_LOG"),
+                        help="model_run.log and command.log of the model bench at one corner")
+    parser.add_argument("--output", required=True, help="PNG to write")
+    arguments = parser.parse_args()
+    runs = [corner_run(*corner) for corner in arguments.corner]
 
     plt.rcParams.update({"font.size": 9})
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    axes.plot(*zip(*typical), color="C0", linewidth=1.5, marker="o", markersize=4, zorder=3,
-              label="model, typ")
-    for index, (name, points) in enumerate(corners):
+    for index, (name, points, transistor) in enumerate(runs):
         style = CORNER_STYLES.get(name, {"color": f"C{index + 4}", "marker": "o"})
-        axes.plot(*zip(*points), alpha=0.5, linewidth=1.0, markersize=3, zorder=2, label=f"model, {name}",
-                  **style)
-    axes.plot([TRANSISTOR_ELECTRONS], [transistor], linestyle="none", color="black", marker="D", markersize=7,
-              markerfacecolor="none", markeredgewidth=1.5, zorder=4, label="transistors, typ")
+        axes.plot(*zip(*points), linewidth=1.2, markersize=4, zorder=2, label=f"model, {name}", **style)
+        axes.plot([TRANSISTOR_ELECTRONS], [transistor], linestyle="none", color=style["color"], marker="D",
+                  markersize=8, markerfacecolor="none", markeredgewidth=1.5, zorder=4,
+                  label=f"transistors, {name}")
 
     axes.set_xlabel("electrons in the packet (e-)")
     axes.set_ylabel("CDS code (counts)")
     axes.grid(True, color="0.85", linewidth=0.6)
-    axes.legend(loc="upper left", frameon=False)
+    axes.legend(loc="upper left", frameon=False, ncols=2)
     figure.tight_layout()
     figure.savefig(arguments.output, metadata={"Software": None})
 

@@ -64,7 +64,7 @@ The whole-column codes are converged to within one count. The column deck at its
 
 ## Tools
 
-The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's magicrc, Tcl 8.6, Python 3 with the klayout module (`$PYTHON_EXE`), GNU make, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, OpenROAD and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`. The plot scripts of doc/plots need Python 3 with matplotlib, which `make plots` alone uses. It also needs `signoff`, the project's sign-off command, which is installed on that machine. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's magicrc, Tcl 8.6, Python 3 with the klayout module (`$PYTHON_EXE`), GNU make, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, OpenROAD and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`. The plot scripts of doc/plots need Python 3 with matplotlib, which `make plots` alone uses (`PLOT_PYTHON`). It also needs `signoff`, the project's sign-off command, which is installed on that machine. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
@@ -86,6 +86,8 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 | `make full-search` | the six-trial search on transistors at typical beside the model bench, recorded in runs/full_search_typ.txt (not in CI) |
 | `make convergence` | the column deck at the four corners at its own tolerance and at reltol 1e-4 with chgtol 1e-18, then doc/convergence.rst from their logs |
 | `make ripple-zero` | the supply-ripple deck at the four corners with no ripple |
+| `make plot-runs` | the model bench at the four corners and the supply-ripple and noise decks at typical, in build/plots (not in CI) |
+| `make plots` | the datasheet's plots from the runs of `make plot-runs` and from runs/full_search_typ.txt, with `PLOT_PYTHON` set to a Python that has matplotlib |
 
 ## Run times
 
