@@ -1,7 +1,6 @@
 import argparse
 import math
 import re
-import sys
 
 import matplotlib
 
@@ -9,32 +8,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.ticker import MaxNLocator
 
+from plot_shared import CORNER_STYLES, PlotError, read_lines, run
+
 TRIALS = 6
 
 # the sequencer's STEP_COUNT_TARGET, a trial whose step reaches it keeps its bit
 KEEP_COUNTS = 127
-
-CORNER_STYLES = {
-    "typ": {"color": "C0", "marker": "o"},
-    "slow": {"color": "C1", "marker": "s"},
-    "fast": {"color": "C2", "marker": "^"},
-    "slow_cold": {"color": "C3", "marker": "v", "linestyle": "--"},
-}
-
-
-class PlotError(Exception):
-    pass
-
-
-def read_lines(path):
-    try:
-        with open(path) as handle:
-            return handle.read().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise PlotError(f"{path} is not text")
-
 
 def read_whole(path, lines, name, low, high):
     values = []
@@ -140,11 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except PlotError as error:
-        print(f"calibration.py: {error}", file=sys.stderr)
-        sys.exit(1)
-    except OSError as error:
-        print(f"calibration.py: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "calibration.py")

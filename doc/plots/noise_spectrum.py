@@ -1,7 +1,5 @@
 import argparse
 import math
-import re
-import sys
 
 import matplotlib
 
@@ -9,41 +7,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy
 
+from plot_shared import PlotError, read_lines, read_figure, run
+
 # the weighting as measure/cds_noise.tcl applies it
 MEAN_ABOVE_PERIODS = 50
 STEPS_PER_PERIOD = 64
 LEAST_POINTS = 10
-
-
-class PlotError(Exception):
-    pass
-
-
-def read_lines(path):
-    try:
-        with open(path) as handle:
-            return handle.read().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise PlotError(f"{path} is not text")
-
-
-def read_figure(path, name):
-    values = []
-    for number, line in enumerate(read_lines(path), 1):
-        match = re.match(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$", line)
-        if not match:
-            continue
-        try:
-            values.append(float(match.group(1)))
-        except ValueError:
-            raise PlotError(f"{path}:{number}: '{match.group(1)}' is not a number")
-    if not values:
-        raise PlotError(f"{path}: no figure {name}")
-    if any(value != values[0] for value in values):
-        raise PlotError(f"{path}: {name} is printed with different values")
-    return values[0]
 
 
 def read_spectrum(path):
@@ -137,11 +106,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except PlotError as error:
-        print(f"noise_spectrum.py: {error}", file=sys.stderr)
-        sys.exit(1)
-    except OSError as error:
-        print(f"noise_spectrum.py: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "noise_spectrum.py")

@@ -1,7 +1,5 @@
 import argparse
 import math
-import re
-import sys
 import tomllib
 
 import matplotlib
@@ -10,43 +8,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy
 
+from plot_shared import PlotError, read_figure, run
+
 # phases of the ripple at which the deck's two rippled conversions start
 FIRST_PHASE_DEGREES = 180
 SECOND_PHASE_DEGREES = 90
-
-
-class PlotError(Exception):
-    pass
-
-
-def read_lines(path):
-    try:
-        with open(path) as handle:
-            return handle.read().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise PlotError(f"{path} is not text")
-
-
-def read_figure(path, name):
-    values = []
-    for number, line in enumerate(read_lines(path), 1):
-        match = re.match(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$", line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise PlotError(f"{path}:{number}: '{match.group(1)}' is not a number")
-        if not math.isfinite(value):
-            raise PlotError(f"{path}:{number}: {name} is not finite")
-        values.append(value)
-    if not values:
-        raise PlotError(f"{path}: no figure {name}")
-    if any(value != values[0] for value in values):
-        raise PlotError(f"{path}: {name} is printed with different values")
-    return values[0]
 
 
 def specification_limit(path, name):
@@ -114,11 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except PlotError as error:
-        print(f"supply_ripple.py: {error}", file=sys.stderr)
-        sys.exit(1)
-    except OSError as error:
-        print(f"supply_ripple.py: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "supply_ripple.py")

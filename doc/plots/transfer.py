@@ -1,53 +1,15 @@
 import argparse
 import re
-import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from plot_shared import CORNER_STYLES, PlotError, read_lines, read_figure, run
+
 # the model bench reads one packet of this many electrons on transistors
 TRANSISTOR_ELECTRONS = 200
-
-CORNER_STYLES = {
-    "typ": {"color": "C0", "marker": "o"},
-    "slow": {"color": "C1", "marker": "s"},
-    "fast": {"color": "C2", "marker": "^"},
-    "slow_cold": {"color": "C3", "marker": "v", "linestyle": "--"},
-}
-
-
-class PlotError(Exception):
-    pass
-
-
-def read_lines(path):
-    try:
-        with open(path) as handle:
-            return handle.read().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise PlotError(f"{path} is not text")
-
-
-def read_figure(path, name):
-    values = []
-    for number, line in enumerate(read_lines(path), 1):
-        match = re.match(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$", line)
-        if not match:
-            continue
-        try:
-            values.append(float(match.group(1)))
-        except ValueError:
-            raise PlotError(f"{path}:{number}: '{match.group(1)}' is not a number")
-    if not values:
-        raise PlotError(f"{path}: no figure {name}")
-    if any(value != values[0] for value in values):
-        raise PlotError(f"{path}: {name} is printed with different values")
-    return values[0]
-
 
 def transfer_points(path):
     points = []
@@ -105,11 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except PlotError as error:
-        print(f"transfer.py: {error}", file=sys.stderr)
-        sys.exit(1)
-    except OSError as error:
-        print(f"transfer.py: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "transfer.py")
