@@ -289,7 +289,9 @@ proc model::main {} {
     foreach name {cal_fail search_us step_code signal_code dark_code} {
         puts "model_$name = [power::figure $text $name]"
     }
-    for {set trial 1} {$trial <= 6} {incr trial} {
+    set trials [power::figure $text trials]
+    puts "trials = $trials"
+    for {set trial 1} {$trial <= $trials} {incr trial} {
         puts "trial_${trial}_code = [power::figure $text trial_${trial}_code]"
         puts "trial_${trial}_counts = [power::figure $text trial_${trial}_counts]"
     }

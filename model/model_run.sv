@@ -124,12 +124,14 @@ module model_run;
       waited++;
     end
     if (CAL_DONE !== 1'b1) $fatal(1, "model_run: the search did not end");
-    if (trial != TRIALS) $fatal(1, "model_run: the search ran %0d trials", trial);
+    // A failed search may end before its sixth trial, and its reads still run at the code it ended on.
+    if (trial != TRIALS && CAL_FAIL !== 1'b1) $fatal(1, "model_run: the search ran %0d trials", trial);
     searched = TRIM;
     $display("trim_code = %0d", searched);
     $display("cal_fail = %0d", CAL_FAIL);
     $display("search_us = %.3f", ($realtime - release_ns) / 1000.0);
-    for (int i = 0; i < TRIALS; i++) begin
+    $display("trials = %0d", trial);
+    for (int i = 0; i < trial; i++) begin
       $display("trial_%0d_code = %0d", i + 1, trial_code[i]);
       $display("trial_%0d_counts = %0d", i + 1, trial_counts[i]);
     end
