@@ -25,11 +25,15 @@ test-model:
 
 # every configuration. The drawn core and the crossings run beside the column, whose long decks set the
 # wall time and leave cores idle, and their reports follow the column's.
+# The column runs with twice the machine's cores, because signoff gives each of its four faults a quarter
+# of them, and with eight the model's fault would read two corners at a time while six cores stand idle.
+COLUMN_CORES ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff: logic synth layout flow
 	mkdir -p build
 	signoff run signoff/comparator_core.toml -j 2 > build/comparator_core.log 2>&1 & core=$$!; \
 	signoff run signoff/crossings.toml -j 2 > build/crossings.log 2>&1 & crossings=$$!; \
-	signoff run signoff/column.toml; status=$$?; \
+	signoff run signoff/column.toml -j $(COLUMN_CORES); status=$$?; \
 	wait $$core || status=1; \
 	wait $$crossings || status=1; \
 	cat build/comparator_core.log build/crossings.log; \

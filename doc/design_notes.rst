@@ -280,8 +280,7 @@ Model's transfer curve came from reads without a shutter
 
 The model bench's pixel deck first read its packets in reads that followed one another, with no shutter between them. At fast it gave 37.04 mV for 200 e-, while the whole column moved COL by 36.26 mV for the same packet in the read after its shutter (the model bench's whole-column deck with COL saved, run by hand at fast). The model's code of 200 e- was then 147 against the transistors' 144, at the edge of the agreement row's 3 LSB. In an array every read follows its own row's shutter, so each read of the pixel deck now follows a shutter with the sequencer's times. The same deck then gives 36.29 mV at fast.
 
-
 Model's run stopped on a failed search
 --------------------------------------
 
-In the clean-clone run the trim-cell fault moved the typical ramp so far that the model's search failed after three trials. The model's run treated any search of fewer than six trials as a crash, so the model bench gave no figure at typ and the fault was not judged. The model now prints the number of trials, accepts a short search when CAL_FAIL is set, and reads at the code the search ended on. On the fault's parameter file of that run it ends at code 28 with CAL_FAIL set after three trials. The fault has not been run again.
+In the clean-clone run the trim-cell fault moved the typical ramp so far that the model's search failed after three trials. The model's run treated any search of fewer than six trials as a crash, so the model bench gave no figure at typ and the fault was not judged. The model now prints the number of trials, accepts a short search when CAL_FAIL is set, and reads at the code the search ended on. On the fault's parameter file of that run it ends at code 28 with CAL_FAIL set after three trials. A run of the faults alone after the change (``signoff run signoff/column.toml --only faults``, schematic with the extracted core) caught the fault. The whole-column step read gave 133, 144, 127 and 143 counts at typical, slow, fast and slow_cold, at the codes 28, 31, 23 and 31 where the model's search ended, so the calibration row failed at three corners.
