@@ -1,20 +1,12 @@
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] .. measure power.tcl]
+
 set trials {1 2 3 4 5 6}
 
 proc usage {} {
     puts stderr "usage: tclsh runs/full_search.tcl --log RUN_LOG (--model MODEL_LOG | --model-code CODE) --command COMMAND --record RECORD"
     exit 2
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc number {name value} {
@@ -96,20 +88,20 @@ proc main {argv} {
 
     # run log and its deck
     set log_path [dict get $options --log]
-    set log [read_text $log_path]
+    set log [power::read_text $log_path]
     foreach pattern {{^\s*meas .* failed!} {^Error}} {
         if {[regexp -line -- $pattern $log line]} {
             error "$log_path: $line"
         }
     }
-    set deck [read_text [file join [file dirname $log_path] run.sp]]
+    set deck [power::read_text [file join [file dirname $log_path] run.sp]]
     if {![regexp -line {^\* run at (.+)$} $deck -> conditions]} {
         error "the run's deck names no corner"
     }
 
     # column model's searched code
     if {[dict exists $options --model]} {
-        set model [model_code [read_text [dict get $options --model]]]
+        set model [model_code [power::read_text [dict get $options --model]]]
     } else {
         set model [whole "model trim_code" [number "model trim_code" [dict get $options --model-code]] 0 63]
     }
