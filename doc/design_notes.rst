@@ -284,3 +284,8 @@ Model's run stopped on a failed search
 --------------------------------------
 
 In the clean-clone run the trim-cell fault moved the typical ramp so far that the model's search failed after three trials. The model's run treated any search of fewer than six trials as a crash, so the model bench gave no figure at typ and the fault was not judged. The model now prints the number of trials, accepts a short search when CAL_FAIL is set, and reads at the code the search ended on. On the fault's parameter file of that run it ends at code 28 with CAL_FAIL set after three trials. A run of the faults alone after the change (``signoff run signoff/column.toml --only faults``, schematic with the extracted core) caught the fault. The whole-column step read gave 133, 144, 127 and 143 counts at typical, slow, fast and slow_cold, at the codes 28, 31, 23 and 31 where the model's search ended, so the calibration row failed at three corners.
+
+Model's fault read two corners at a time
+----------------------------------------
+
+In the clean-clone run with the column model the faults took 1420 s after the specification rows, and CI took 68.9 minutes. signoff gives each of the column's four faults a quarter of the cores it is given, so with eight the trim-cell fault ran the model bench at two corners at a time while the other three faults had ended within a minute. The column configuration now runs with twice the machine's cores. In the next clean-clone run the faults took 806 s with the four corners side by side, and CI took 50.6 minutes.

@@ -50,8 +50,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone, whose `sign
 | dark_shift (own row) | -8 to 32 mV over 8 mismatch samples | -0.379 to -0.295 mV over 8 samples | cg |
 | calibration | 125.44 to 130.56 counts | 128 counts at the searched code 32 | model (whole-column step read) |
 | untrimmed_error (stretch) | -30 to 30 % | -0.383 % | model (ramp and comparator block runs) |
-| inl | at most 2 LSB | 0.463 LSB | model (on the model) |
-| agreement | -3 to 3 LSB | 1 LSB (model 140, transistors 139) | model (model against whole column) |
+| inl | at most 2 LSB | 0.523 LSB | model (on the model) |
+| agreement | -3 to 3 LSB | -1 LSB (model 138, transistors 139) | model (model against whole column) |
 | route_violations | 0 | 0 | flow (OpenROAD) |
 | setup_slow | at least 0 ns | 3.190 ns | flow (OpenSTA, slow_1p08V_125C, 5 % derate) |
 | hold_slow | at least 0 ns | 0.177 ns | flow (OpenSTA, slow_1p08V_125C, 5 % derate) |
@@ -91,11 +91,13 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice that CI runs, the whole of CI took 27.5 minutes of wall time and 199 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's specification rows took 1618 s, and the drawn core's and the crossings' configurations ran beside them. The supply-ripple deck took 21 to 23 minutes of analysis time a corner and the column deck 15 to 16.5 minutes, with all eight cores busy. The supply-ripple deck accepted 153214 to 157964 time points a corner and the column deck 107955 to 111328.
+In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice, the whole of CI took 50.6 minutes of wall time and 309 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's specification rows took 2116 s and its four faults 806 s, and the drawn core's and the crossings' configurations ran beside them. Of the faults, the trim-cell fault set the time, with the model bench's block runs and Icarus run taking 2.3 minutes and its whole-column deck 11 minutes at each corner.
 
-A deck's time points are the same from run to run, and the load and speed of the machine set the seconds they take. Two earlier clean-clone runs of the same design gave the same figures and took 29.5 and 48.5 minutes and 212 and 357 CPU minutes, with 24 to 26 and 39 to 41 minutes in the supply-ripple deck. Two clean-clone runs before the comparator core was mirrored took 41.6 and 47.0 minutes and 307 and 354 CPU minutes, with about 155000 and 109000 accepted time points in those decks, so the ngspice that this machine has now takes the same steps as the earlier one. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read). Cutting the comparator core's output capacitors left a read's cost as it was (design notes, Run times compared two counts of time points).
+The column configuration runs with twice the machine's cores (`COLUMN_CORES` in the Makefile), because signoff gives each of the four faults a quarter of the cores it is given. With eight, the trim-cell fault read two corners at a time while the other faults had ended, and the run before this change took 68.9 minutes and 327 CPU minutes, with 2569 s in the specification rows and 1420 s in the faults. The supply-ripple deck took 1909 to 1958 s of analysis time a corner and the column deck 1655 to 1711 s, with sixteen runs sharing the eight cores, against 21 to 23 and 15 to 16.5 minutes in earlier runs with eight.
 
-The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The clean-clone run kept the wall time within it, but the supply-ripple deck took up to 23 minutes a corner, and an earlier run of the same design took 48.5 minutes. At the converged tolerance the ramp's clock sets most of a read's time points, so the supply-ripple deck, the longest, does not fit in 20 minutes on this machine. The column model will add two whole-column reads a corner, and its fault reruns them at every corner. At 15 to 20 minutes a deck of a shutter and two reads, with the model's block runs, that is about 150 to 200 CPU minutes more, and CI would then need an estimated 50 to 80 minutes of wall time, depending on the machine as the runs above show. The pending list says so (ci_budget).
+A deck's time points are the same from run to run, and the load and speed of the machine set the seconds they take. The supply-ripple deck accepted 153214 to 157964 time points a corner and the column deck 107955 to 111328, the same counts as in the earlier clean-clone runs. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read).
+
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. CI is over it by 5.6 minutes, and the supply-ripple deck needs more than 20 minutes a corner on this machine. Three attempts are recorded. The first circuit's reads were cut to one shutter and the ramp's clock to CLK/32 (design review, D1). The column deck then lost a read, the power deck's sequencer deck was cut to 8 clocks a phase, and the KLU solver, 500 ps bridge edges and the default chgtol were weighed and not kept (design notes, Ramp clock still sets the cost of a read). The model's fault then ran every corner at once, as above. The specification rows take about 250 of the 309 CPU minutes, which need 31 minutes on eight cores. The faults start only when those rows have ended, and the trim-cell fault then takes 13 minutes with one whole-column deck a corner, so with the build the floor for the design as it stands is about 46 minutes. Only a cheaper read, with a ramp reference that holds during the conversions or runs from a slower clock, would bring CI within the budget. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
