@@ -62,9 +62,15 @@ proc power::localise {root folder name} {
     return $local
 }
 
+proc power::number {name value} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+        error "$name is '$value', not a number"
+    }
+    return $value
+}
+
 proc power::figure {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]
-        || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value] || [catch {number $name $value}]} {
         error "no figure $name"
     }
     return $value

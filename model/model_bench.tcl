@@ -76,13 +76,6 @@ proc model::finish_all {runs} {
     return $texts
 }
 
-proc model::number {value name} {
-    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-        error "$name is '$value', not a number"
-    }
-    return $value
-}
-
 # CDS-weighted analog noise at the column in uV, from the noise deck's
 # spectrum and its two gains
 proc model::noise_uv {folder text} {
@@ -252,7 +245,7 @@ proc model::main {} {
     }
     set root [pwd]
     set folder $env(SIGNOFF_DIR)
-    set supply [number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+    set supply [power::number SIGNOFF_VDD $env(SIGNOFF_VDD)]
     set header ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 
     # block runs side by side

@@ -9,13 +9,6 @@ proc usage {} {
     exit 2
 }
 
-proc number {name value} {
-    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-        error "$name is not a number: $value"
-    }
-    return $value
-}
-
 # A figure may be printed twice, by its measure and by print, and both must agree.
 proc figure {text name} {
     set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
@@ -24,7 +17,7 @@ proc figure {text name} {
     }
     set value ""
     foreach {line found} $matches {
-        number $name $found
+        power::number $name $found
         if {$value ne "" && $found != $value} {
             error "$name is printed as $value and as $found"
         }
@@ -51,7 +44,7 @@ proc model_code {text} {
         return [whole "model trim_code" [figure $text trim_code] 0 63]
     }
     if {[regexp -line {^model \S+:.*[ ,]trim_code=([^,\s]+)} $text -> value]} {
-        return [whole "model trim_code" [number "model trim_code" $value] 0 63]
+        return [whole "model trim_code" [power::number "model trim_code" $value] 0 63]
     }
     error "no trim_code of the model bench"
 }
@@ -60,7 +53,7 @@ proc rusage {text pattern name} {
     if {![regexp -line $pattern $text -> value]} {
         error "no $name in the run log"
     }
-    return [number $name $value]
+    return [power::number $name $value]
 }
 
 proc main {argv} {
@@ -103,7 +96,7 @@ proc main {argv} {
     if {[dict exists $options --model]} {
         set model [model_code [power::read_text [dict get $options --model]]]
     } else {
-        set model [whole "model trim_code" [number "model trim_code" [dict get $options --model-code]] 0 63]
+        set model [whole "model trim_code" [power::number "model trim_code" [dict get $options --model-code]] 0 63]
     }
 
     # figures of the search and of the step read
