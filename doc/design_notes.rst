@@ -288,4 +288,4 @@ In the clean-clone run the trim-cell fault moved the typical ramp so far that th
 Model's fault read two corners at a time
 ----------------------------------------
 
-In the clean-clone run with the column model the faults took 1420 s after the specification rows, and CI took 68.9 minutes. signoff gives each of the column's four faults a quarter of the cores it is given, so with eight the trim-cell fault ran the model bench at two corners at a time while the other three faults had ended within a minute. The column configuration now runs with twice the machine's cores. In the next clean-clone run the faults took 806 s with the four corners side by side, and CI took 50.6 minutes.
+In the first clean-clone run with the column model the faults took 1420 s after the specification rows, and CI took 68.9 minutes. signoff gives each of the column's four faults a quarter of the cores it is given, so with eight the trim-cell fault ran the model bench at two corners at a time while the other three faults had ended within a minute. The column configuration now runs with twice the machine's cores. In a clean-clone run after the change the faults took 806 s with the four corners side by side, and CI took 50.6 minutes.
