@@ -163,7 +163,7 @@ A read takes 1568 clocks (15.68 us). The pixel is reset through its feedback swi
 
 A step read uses the same table without RST and TX, with SEL_LO in place of SEL_COL up to the end of the reset conversion and SEL_HI from the transfer phase on.
 
-TX swings from VSSA to a transfer-gate rail at 0.55 VDDA (tx_rail). A 3.3 V gate over a sense node near 0.9 V would hold enough channel charge to move the dark level by more than 100 mV. TX has its own driver (tx_driver). It rises straight from the rail, and it falls through a switch into a current sink that mirrors a tenth of the bias reference, so the row line falls at I/C and TX's channel charge returns to the sense node rather than to the photodiode. The fall is fastest at fast, where it must take at least 50 ns (tx_fall row). The rail's divider draws about 4.4 uA at typical, and its 40 by 40 um of cmim holds the droop at a TX rise near 20 mV. The rail comes within 0.1 % of its level 2.4 to 4.8 us after VDDA rises at the four corners, inside the 10 us that the start-up rules give.
+TX swings from VSSA to a transfer-gate rail at 0.55 VDDA (tx_rail). A 3.3 V gate over a sense node near 0.9 V would hold enough channel charge to move the dark level by more than 100 mV. TX has its own driver (tx_driver). It rises straight from the rail, and it falls through a switch into a current sink that mirrors a tenth of the bias reference, so the row line falls at I/C and TX's channel charge returns to the sense node rather than to the photodiode. Of the four corners the fall is fastest at fast, where it must take at least 50 ns (tx_fall row). It is faster when hot at high supply, and at fast and hot it falls below 50 ns. The rail's divider draws about 4.4 uA at typical, and its 40 by 40 um of cmim holds the droop at a TX rise near 20 mV. The rail comes within 0.1 % of its level 2.4 to 4.8 us after VDDA rises at the four corners, inside the 10 us that the start-up rules give.
 
 Electronic shutter
 ------------------
