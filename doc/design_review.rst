@@ -230,7 +230,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - T3
      - Nothing bounded a TX fall set by a pull-down, which is 1.6 to 3 times shorter at fast than at typical.
      - serious
-     - tx_driver sinks a copy of a tenth of the bias reference. Of the four corners the fall is fastest at fast, and it is 63 ns there. It is faster when hot at high supply.
+     - tx_driver sinks a copy of a tenth of the bias reference, and the fall takes 63 ns at fast (datasheet, Operation).
      - tx_fall row, at least 50 ns at each of the four corners.
    * - T4
      - With dark, 200 e- and dark reads, the first dark read was compared with a read after a bright one.
