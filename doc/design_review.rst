@@ -225,7 +225,7 @@ The plan was reviewed before design work started, and its findings R1 to R13 wer
    * - T1
      - The budget left out the model fault, which reruns the model bench with its transistor reads at every corner.
      - minor
-     - README.md counts it. In the clean-clone run with the model the fault phase took 1420 s, because signoff gives each of the four faults a quarter of the cores and the fault read two corners at a time. The column configuration now runs with twice the machine's cores, and the fault phase took 806 and 748 s in the two clean-clone runs since.
+     - README.md counts it. In the clean-clone run with the model the fault phase took 1420 s, because signoff gives each of the four faults a quarter of the cores and the fault read two corners at a time. The column configuration now runs with twice the machine's cores, and the fault phase took 806, 748 and 721 s in the three clean-clone runs since.
      - README.md, Run times, from the two clean-clone runs.
    * - T3
      - Nothing bounded a TX fall set by a pull-down, which is 1.6 to 3 times shorter at fast than at typical.

@@ -91,13 +91,13 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 
 ## Run times
 
-In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice, the whole of CI took 47.4 minutes of wall time and 285 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's specification rows took 1967 s and its four faults 748 s, and the drawn core's and the crossings' configurations ran beside them. Of the faults, the trim-cell fault set the time, with the model bench's block runs and Icarus run taking 2.1 minutes and its whole-column deck 10.2 minutes at each corner.
+In the clean-clone run of `.ci/run` on 8 cores, with the stock ngspice, the whole of CI took 44.5 minutes of wall time and 267 CPU minutes (user and system time of all its processes, from the shell's `times`). The column configuration's specification rows took 1843 s and its four faults 721 s, and the drawn core's and the crossings' configurations ran beside them. Of the faults, the trim-cell fault set the time, with the model bench's block runs and Icarus run taking 2.1 minutes and its whole-column deck 9.3 to 9.9 minutes at each corner.
 
-The column configuration runs with twice the machine's cores (`COLUMN_CORES` in the Makefile), because signoff gives each of the four faults a quarter of the cores it is given. With eight, the trim-cell fault read two corners at a time while the other faults had ended, and the first clean-clone run with the model took 68.9 minutes and 327 CPU minutes, with 2569 s in the specification rows and 1420 s in the faults. A clean-clone run of the same design with the doubled cores, before the model bench and the full-search record shared one number reader, gave the same figures in 50.6 minutes and 309 CPU minutes. The supply-ripple deck took 1732 to 1805 s of analysis time a corner and the column deck 1512 to 1556 s, with sixteen runs sharing the eight cores, against 21 to 23 and 15 to 16.5 minutes in earlier runs with eight.
+The column configuration runs with twice the machine's cores (`COLUMN_CORES` in the Makefile), because signoff gives each of the four faults a quarter of the cores it is given. With eight, the trim-cell fault read two corners at a time while the other faults had ended, and the first clean-clone run with the model took 68.9 minutes and 327 CPU minutes, with 2569 s in the specification rows and 1420 s in the faults. A clean-clone run of the same design with the doubled cores, before the model bench and the full-search record shared one number reader, gave the same figures in 50.6 minutes and 309 CPU minutes, and the next clean-clone run in 47.4 minutes and 285 CPU minutes. In the last clean-clone run the supply-ripple deck took 1624 to 1687 s of analysis time a corner and the column deck 1406 to 1459 s, with sixteen runs sharing the eight cores, against 21 to 23 and 15 to 16.5 minutes in earlier runs with eight.
 
 A deck's time points are the same from run to run, and the load and speed of the machine set the seconds they take. The supply-ripple deck accepted 153214 to 157964 time points a corner and the column deck 107955 to 111328, the same counts as in the earlier clean-clone runs. Of a read's accepted time points about 1800 fall in each microsecond, whatever the phase, and the 10.3 us before the release of RST_N take 1717 a microsecond, because the edges of the ramp's clock set them (design notes, Ramp clock still sets the cost of a read).
 
-The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. CI is over it by 2.4 minutes, and the supply-ripple deck needs more than 20 minutes a corner on this machine. Three attempts are recorded. The first circuit's reads were cut to one shutter and the ramp's clock to CLK/32 (design review, D1). The column deck then lost a read, the power deck's sequencer deck was cut to 8 clocks a phase, and the KLU solver, 500 ps bridge edges and the default chgtol were weighed and not kept (design notes, Ramp clock still sets the cost of a read). The model's fault then ran every corner at once, as above. The specification rows take about 230 of the 285 CPU minutes, which need about 29 minutes on eight cores. The faults start only when those rows have ended, and the trim-cell fault then takes 12.5 minutes with one whole-column deck a corner, so with the build the floor for the design as it stands is about 44 minutes, too close to the budget to hold it from run to run. Only a cheaper read, with a ramp reference that holds during the conversions or runs from a slower clock, would bring CI within the budget. The pending list says so (ci_budget).
+The budget is CI within 45 minutes on 8 cores with no deck longer than 20 minutes. The last clean-clone run took 44.5 minutes, 0.5 minutes inside it, against 47.4 and 50.6 minutes in the two before it with the same time points. The supply-ripple and column decks each need more than 20 minutes a corner on this machine, so the budget is not met. Three attempts are recorded. The first circuit's reads were cut to one shutter and the ramp's clock to CLK/32 (design review, D1). The column deck then lost a read, the power deck's sequencer deck was cut to 8 clocks a phase, and the KLU solver, 500 ps bridge edges and the default chgtol were weighed and not kept (design notes, Ramp clock still sets the cost of a read). The model's fault then ran every corner at once, as above. In the 47.4-minute run the specification rows took about 230 of the 285 CPU minutes, which need about 29 minutes on eight cores. The faults start only when those rows have ended, and the trim-cell fault then takes 12 to 12.5 minutes with one whole-column deck a corner, so with the build the floor for the design as it stands is about 44 minutes, too close to the budget to hold it from run to run. Only a cheaper read, with a ramp reference that holds during the conversions or runs from a slower clock, would bring CI within the budget. The pending list says so (ci_budget).
 
 ## Notes on the benches
 
